@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CELLS := cdac sample_switch track_timing preamp isolation_stage strongarm_latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists generated control unit signoff test sine clean
+all: generated netlists control
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# GENERATED SOURCES
+# The committed DAC schematic must be exactly what its script writes.
+generated:
+	@mkdir -p build/generated
+	$(PYTHON) cells/cdac.py --out build/generated
+	cmp build/generated/cdac.sch cells/cdac.sch
+	cmp build/generated/cdac.sym cells/cdac.sym
+
+# CONTROL
+control:
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: unit signoff
+
+# MAIN JOB
+# One conversion of the default sine at tt, printing its codes and ENOB.
+sine: all
+	signoff sim signoff/hokan.toml sine --corner tt
+
+clean:
+	rm -rf build

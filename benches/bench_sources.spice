@@ -1,0 +1,27 @@
+* Bench sources shared by the converter decks: supplies, references, bias, clock and reset.
+* Each source vNAME feeds node NAME_s, so the power post finds it by name.
+
+* SUPPLIES
+vavdd avdd_s 0 {vdd}
+ravdd avdd_s avdd 1
+vdvdd dvdd_s 0 {vdd}
+rdvdd dvdd_s dvdd 1
+
+* REFERENCES
+* Vr = 0.6 V x (C_T + Cp) / C_T with the typical tracking load Cp, fixed at every corner.
+vrefp refp_s 0 {1.2037 + 0}
+rrefp refp_s vrefp 100
+vrefn refn_s 0 {0.5963 + 0}
+rrefn refn_s vrefn 100
+
+* BIAS
+vbias bias_s 0 {vdd}
+ibias bias_s ibias 10u
+rbias bias_s ibias 10meg
+cbias bias_s ibias 1p
+
+* CLOCK AND RESET
+vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
+rrst rst_s rst_n 50

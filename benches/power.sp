@@ -1,0 +1,28 @@
+Hokan-Monitor power: three conversions with the control as synthesised cells
+.include netlist/wires.spice
+.include netlist/comparator.spice
+.include build/synth/sar_control_gates.spice
+.include netlist/hokan_adc.spice
+.include benches/bench_sources.spice
+
+* INPUT
+* A slow sine, so that the DAC switches differently in each frame.
+vinp vinp_s 0 sin(0.9 0.25 370k 0 0 0)
+rinp vinp_s vinp 50
+vinn vinn_s 0 sin(0.9 0.25 370k 0 0 180)
+rinn vinn_s vinn 50
+
+* CONVERTER
+xadc vinp vinn vrefp vrefn ibias clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 valid avdd 0 dvdd 0 hokan_adc
+
+* Every bench source but the signal, averaged over three frames by the post.
+.save v(valid) v(avdd_s) i(vavdd) v(dvdd_s) i(vdvdd) v(refp_s) i(vrefp) v(refn_s) i(vrefn)
++ v(bias_s) i(vbias) v(clk_s) i(vclk) v(rst_s) i(vrst)
+.tran 0.2n 1.1u
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata power.txt v(valid) v(avdd_s) i(vavdd) v(dvdd_s) i(vdvdd) v(refp_s) i(vrefp) v(refn_s) i(vrefn) v(bias_s) i(vbias) v(clk_s) i(vclk) v(rst_s) i(vrst)
+.endc
+.end

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, with concrete
+cases worked by hand and no simulation. A second reading of the plan added cases 9 and 10. Each fault
+below is listed with its severity, the fix taken into the design, and the run that covers it. A run
+marked *later* belongs to a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A plain transmission gate stops conducting near 0.9 V at ss_cold (1.62 V, -40 C), because
+       both thresholds with body effect exceed the overdrive. A step from code 20 to code 130 then
+       reads near code 48, and at tt the Ron peak at mid-scale gives HD3 near -39 dBc.
+     - The sampling switch pairs a native ``nfet_03v3_nvt`` with a ``pfet_01v8_lvt``, sized from a Ron
+       sweep at 0.6, 0.9 and 1.2 V at every corner. The preamplifier's input switches use the same pair.
+     - ``switch`` bench with rows ``switch_ron`` and ``switch_ron_spread`` at every corner;
+       ``dc_inputs`` at ss_cold; ``sine_tt``.
+   * - 2
+     - high
+     - With the comparator on the top plates while tracking, a full-scale input steers the pair
+       completely. The nonlinear gate charge reads the ends about 4.7 LSB short and costs up to
+       1.15 LSB near code 192.
+     - The preamplifier's gates are shorted together and kept off the plates while tracking, and
+       connected after the sampling edge. Sampled charge and DAC steps are then divided by the same
+       total.
+     - ``dc_inputs`` at both ends and at codes 5 and 250; ``sine_tt``; ``agreement`` (*later*).
+   * - 3
+     - high
+     - The MIM corners move C_T from 2.53 to 3.70 pF while 200 to 300 fF of gate and wiring
+       capacitance stays put, so full scale moves by up to 1.5% and code 240 reads 242 at ff_cold.
+     - With case 2's switches only the switch and wiring load the plate while tracking, budgeted at
+       45 fF. Vr is set once from the typical load.
+     - ``dc_inputs`` at every corner, including the centres of codes 5 and 250.
+   * - 4
+     - medium
+     - The first decision fired on the edge that ended tracking, while the preamplifier still lagged
+       a fast input by 1 to 2.5 ns.
+     - Tracking ends on a falling edge, so the first decision follows a full 10 ns low phase.
+     - ``sine_tt``; the control's self-checking bench (*later*).
+   * - 5
+     - high
+     - A settling budget of 1/4 LSB equalled the servo-against-ramp limit, and tester mode's first
+       decision after a 127 LSB jump was not settled.
+     - Settle to 1/16 LSB after the largest step. ``decision_valid`` stays low for the first decision
+       of a tester frame, and the model's ramp takes 128 steps per LSB.
+     - ``servo_vs_ramp`` and ``agreement`` (*later*).
+   * - 6
+     - medium
+     - A tail-less isolation stage biased from the preamplifier output falls into triode at ff_cold.
+     - The isolation stage has its own tail from the IBIAS mirror.
+     - Saturation margins of the ``noise`` bench, row ``headroom``, at every corner; ``kickback`` and
+       ``dc_inputs`` at ff_cold.
+   * - 7
+     - low
+     - Distortion was allocated exactly the SFDR limit.
+     - Distortion is allocated -56 dBc, and the ENOB budget becomes 7.74 bit.
+     - ``sfdr`` (*later*).
+   * - 8
+     - low
+     - The power bench runs a few thousand transistors of synthesised control, and the references
+       draw nearer 25 uW than 18 uW.
+     - The power bench gets 15 minutes, and the budget counts 25 uW for the references.
+     - ``power``; CI time.
+   * - 9
+     - high
+     - The sampling switch, the gate short and the gate connection had no defined order at the
+       sampling edge. A connection before the switch opens adds the gate charge to the sample (about
+       2 LSB at code 250), and a connection before the short opens discharges one plate into the
+       other (about 5 LSB). Separate control outputs can be skewed by routing.
+     - All three switch clocks come from one track signal through a transistor-level non-overlap
+       circuit (``track_timing``) that is part of every converter bench: the sampling switch opens,
+       then the short opens, then the gates connect.
+     - ``track_order`` bench at every corner; ``dc_inputs``; ``sine_tt``.
+   * - 10
+     - high
+     - An offset sigma of 3 mV breaks the eight DC inputs once the 0.5% full-scale spread is added:
+       at codes 5 and 250 only 0.89 LSB (4.2 mV) is left for offset, and about one chip in six fails.
+       No row sees it, because ``dc_inputs`` runs without mismatch and end-point INL removes offset.
+     - The comparator's input-referred offset sigma is budgeted at 1.4 mV, with about 30 um2 per
+       preamplifier input device.
+     - ``offset`` bench on mismatch samples; the eight DC inputs in the model's mismatch samples
+       (*later*).
