@@ -19,13 +19,15 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-# GENERATED SOURCES
-# The committed DAC schematic must be exactly what its script writes.
+# GENERATED SCHEMATICS
+# A committed schematic written by a script must be exactly what the script writes now.
+GENERATED := cdac sample_switch track_timing
 generated:
 	@mkdir -p build/generated
-	$(PYTHON) cells/cdac.py --out build/generated
-	cmp build/generated/cdac.sch cells/cdac.sch
-	cmp build/generated/cdac.sym cells/cdac.sym
+	@for cell in $(GENERATED); do \
+	    $(PYTHON) cells/$$cell.py build/generated || exit 1; \
+	    cmp build/generated/$$cell.sch cells/$$cell.sch && cmp build/generated/$$cell.sym cells/$$cell.sym || exit 1; \
+	done
 
 # CONTROL
 control:
