@@ -30,7 +30,18 @@ generated:
 	done
 
 # CONTROL
-control:
+control: build/rtl/sar_control.vvp build/synth/sar_control_gates.spice
+
+build/rtl/sar_control.vvp: rtl/sar_control.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+build/synth/sar_control.v: rtl/sar_control.sv scripts/synth_control.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth_control.tcl
+
+build/synth/sar_control_gates.spice: build/synth/sar_control.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $@
 
 # TESTS
 unit:
@@ -46,6 +57,7 @@ test: unit signoff
 # One conversion of the default sine at tt, printing its codes and ENOB.
 sine: all
 	signoff sim signoff/hokan.toml sine --corner tt
+	@echo "codes:"; tr '\n' ' ' < build/signoff/hokan.sim.sine/spec/sine/tt/sine_codes.txt; echo
 
 clean:
 	rm -rf build

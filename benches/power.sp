@@ -18,7 +18,7 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 valid avdd 0 
 * Every bench source but the signal, averaged over three frames by the post.
 .save v(valid) v(avdd_s) i(vavdd) v(dvdd_s) i(vdvdd) v(refp_s) i(vrefp) v(refn_s) i(vrefn)
 + v(bias_s) i(vbias) v(clk_s) i(vclk) v(rst_s) i(vrst)
-.tran 0.2n 1.1u
+.tran 0.5n 1.2u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,6 @@ def main():
     (folder / "sine_codes.txt").write_text("".join(f"{code}\n" for code in record))
 
     figures = sine_figures(record, SIGNAL_BIN)
-    print("codes = " + " ".join(str(code) for code in record))
     for name in ("enob", "sndr_db", "sfdr_dbc"):
         print(f"{name} = {figures[name]:.4f}")
 
