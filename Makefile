@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cdac sample_switch track_timing preamp isolation_stage strongarm_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated control unit signoff test sine clean
+.PHONY: all netlists generated control unit signoff test sine datasheet clean
 all: generated netlists control
 
 # NETLISTS
@@ -61,3 +61,8 @@ sine: all
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# Written from the records of the last `signoff run signoff/hokan.toml`.
+datasheet:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/hokan doc/plots

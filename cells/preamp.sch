@@ -51,32 +51,32 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l22 lab=sh_b}
 C {devices/lab_pin.sym} 420 -270 2 1 {name=l23 lab=gn}
 C {devices/lab_pin.sym} 420 -300 2 1 {name=l24 lab=avdd}
 T {short, small: carries no signal} 120 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -600 0 0 {name=R1 W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -600 0 0 {name=R1 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -630 2 1 {name=l25 lab=avdd}
 C {devices/lab_pin.sym} 720 -570 2 1 {name=l26 lab=outn}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l27 lab=avss}
-C {sky130_fd_pr/res_high_po.sym} 920 -600 0 0 {name=R2 W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 -600 0 0 {name=R2 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 -630 2 1 {name=l28 lab=avdd}
 C {devices/lab_pin.sym} 920 -570 2 1 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 900 -600 0 0 {name=l30 lab=avss}
-T {15.6 k, 0.39 V drop} 960 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M1 L=1.5 W=36 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {13 k, 0.37 V drop} 960 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M1 L=3 W=36 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 2 1 {name=l31 lab=outn}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l32 lab=gp}
 C {devices/lab_pin.sym} 720 -370 2 1 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 720 -400 2 1 {name=l34 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M2 L=1.5 W=36 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M2 L=3 W=36 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 2 1 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=gn}
 C {devices/lab_pin.sym} 920 -370 2 1 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 920 -400 2 1 {name=l38 lab=avss}
-T {54 um2 each for offset} 960 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=Mt L=1 W=20 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {108 um2 each for offset; long L keeps the drains light} 960 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=Mt L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -280 2 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l40 lab=nbias}
 C {devices/lab_pin.sym} 820 -220 2 1 {name=l41 lab=avss}
 C {devices/lab_pin.sym} 820 -250 2 1 {name=l42 lab=avss}
-T {5 x diode, 50 uA} 840 -270 0 0 0.2 0.2 {}
+T {6 x diode, 60 uA} 840 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=Mb L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -280 2 1 {name=l43 lab=ibias}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l44 lab=nbias}

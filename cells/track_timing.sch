@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l_mp_trk_b_G sig_type=std_logic lab=t
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l_mp_trk_b_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l_mp_trk_b_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN_sh1
-L=0.32
+L=0.27
 W=0.42
 nf=1
 mult=1
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l_mn_sh1_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l_mn_sh1_B sig_type=std_logic lab=avss}
 T {long L sets the trk to sh gap} -20 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP_sh1
-L=0.32
+L=0.27
 W=0.84
 nf=1
 mult=1
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l_mp_sh1_G sig_type=std_logic lab=trk_
 C {devices/lab_pin.sym} 220 370 0 1 {name=l_mp_sh1_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l_mp_sh1_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN_sh2
-L=0.32
+L=0.27
 W=0.42
 nf=1
 mult=1
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l_mn_sh2_G sig_type=std_logic lab=sh_d
 C {devices/lab_pin.sym} 420 430 0 1 {name=l_mn_sh2_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l_mn_sh2_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP_sh2
-L=0.32
+L=0.27
 W=0.84
 nf=1
 mult=1
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l_mp_sh2_G sig_type=std_logic lab=sh_d
 C {devices/lab_pin.sym} 620 370 0 1 {name=l_mp_sh2_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l_mp_sh2_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN_sh3
-L=0.32
+L=0.27
 W=0.42
 nf=1
 mult=1
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l_mn_sh3_G sig_type=std_logic lab=sh_d
 C {devices/lab_pin.sym} 820 430 0 1 {name=l_mn_sh3_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l_mn_sh3_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MP_sh3
-L=0.32
+L=0.27
 W=0.84
 nf=1
 mult=1
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 1020 370 0 1 {name=l_mp_sh3_S sig_type=std_logic lab=avd
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l_mp_sh3_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MN_sh4
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1220 430 0 1 {name=l_mn_sh4_S sig_type=std_logic lab=avs
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l_mn_sh4_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MP_sh4
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 1420 370 0 1 {name=l_mp_sh4_S sig_type=std_logic lab=avd
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l_mp_sh4_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN_sh
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 20 600 0 1 {name=l_mn_sh_B sig_type=std_logic lab=avss}
 T {drives the short switch} -20 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP_sh
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l_mp_sh_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l_mp_sh_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MN_shm
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 420 600 0 1 {name=l_mn_shm_B sig_type=std_logic lab=avss
 T {matches the sh delay} 380 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP_shm
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 620 570 0 1 {name=l_mp_shm_S sig_type=std_logic lab=sh_d
 C {devices/lab_pin.sym} 620 600 0 1 {name=l_mp_shm_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN_sh_b
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 820 630 0 1 {name=l_mn_sh_b_S sig_type=std_logic lab=avs
 C {devices/lab_pin.sym} 820 600 0 1 {name=l_mn_sh_b_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MP_sh_b
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 980 600 0 0 {name=l_mp_sh_b_G sig_type=std_logic lab=sh_
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l_mp_sh_b_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l_mp_sh_b_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN_shs1
-L=0.25
+L=0.22
 W=0.42
 nf=1
 mult=1
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l_mn_shs1_S sig_type=std_logic lab=av
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l_mn_shs1_B sig_type=std_logic lab=avss}
 T {long L sets the sh to cn gap} 1180 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MP_shs1
-L=0.25
+L=0.22
 W=0.84
 nf=1
 mult=1
@@ -409,7 +409,7 @@ C {devices/lab_pin.sym} 1380 600 0 0 {name=l_mp_shs1_G sig_type=std_logic lab=sh
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l_mp_shs1_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l_mp_shs1_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN_shs2
-L=0.25
+L=0.22
 W=0.42
 nf=1
 mult=1
@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l_mn_shs2_G sig_type=std_logic lab=sh_
 C {devices/lab_pin.sym} 20 830 0 1 {name=l_mn_shs2_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l_mn_shs2_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MP_shs2
-L=0.25
+L=0.22
 W=0.84
 nf=1
 mult=1
@@ -434,7 +434,7 @@ C {devices/lab_pin.sym} 220 770 0 1 {name=l_mp_shs2_S sig_type=std_logic lab=avd
 C {devices/lab_pin.sym} 220 800 0 1 {name=l_mp_shs2_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNA_cn
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -447,7 +447,7 @@ C {devices/lab_pin.sym} 420 800 0 1 {name=l_mna_cn_B sig_type=std_logic lab=avss
 T {connect only once sh is low} 380 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNB_cn
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 620 830 0 1 {name=l_mnb_cn_S sig_type=std_logic lab=avss
 C {devices/lab_pin.sym} 620 800 0 1 {name=l_mnb_cn_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPA_cn
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 820 770 0 1 {name=l_mpa_cn_S sig_type=std_logic lab=avdd
 C {devices/lab_pin.sym} 820 800 0 1 {name=l_mpa_cn_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPB_cn
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} 1020 770 0 1 {name=l_mpb_cn_S sig_type=std_logic lab=cn_
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l_mpb_cn_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MN_cn1
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 1220 830 0 1 {name=l_mn_cn1_S sig_type=std_logic lab=avs
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l_mn_cn1_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MP_cn1
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 1420 770 0 1 {name=l_mp_cn1_S sig_type=std_logic lab=avd
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l_mp_cn1_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MN_cn
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -517,10 +517,10 @@ C {devices/lab_pin.sym} 20 970 0 1 {name=l_mn_cn_D sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l_mn_cn_G sig_type=std_logic lab=cn_pre_b}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l_mn_cn_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l_mn_cn_B sig_type=std_logic lab=avss}
-T {drives both connect switches} -20 1050 0 0 0.2 0.2 {}
+T {drives both connect switches, 120 ps edge at ss_cold} -20 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MP_cn
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -532,7 +532,7 @@ C {devices/lab_pin.sym} 220 970 0 1 {name=l_mp_cn_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l_mp_cn_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MN_cnm
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -545,7 +545,7 @@ C {devices/lab_pin.sym} 420 1000 0 1 {name=l_mn_cnm_B sig_type=std_logic lab=avs
 T {matches the cn delay} 380 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MP_cnm
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -557,7 +557,7 @@ C {devices/lab_pin.sym} 620 970 0 1 {name=l_mp_cnm_S sig_type=std_logic lab=cn_p
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l_mp_cnm_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN_cn_b
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -569,7 +569,7 @@ C {devices/lab_pin.sym} 820 1030 0 1 {name=l_mn_cn_b_S sig_type=std_logic lab=av
 C {devices/lab_pin.sym} 820 1000 0 1 {name=l_mn_cn_b_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MP_cn_b
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 model=pfet_01v8

@@ -85,7 +85,7 @@ marked *later* belongs to a part that is not built yet and stands in ``signoff/p
      - An offset sigma of 3 mV breaks the eight DC inputs once the 0.5% full-scale spread is added:
        at codes 5 and 250 only 0.89 LSB (4.2 mV) is left for offset, and about one chip in six fails.
        No row sees it, because ``dc_inputs`` runs without mismatch and end-point INL removes offset.
-     - The comparator's input-referred offset sigma is budgeted at 1.4 mV, with about 30 um2 per
-       preamplifier input device.
-     - ``offset`` bench on mismatch samples; the eight DC inputs in the model's mismatch samples
-       (*later*).
+     - The comparator's input-referred offset sigma is budgeted at 1.4 mV. The preamplifier pair is
+       36/3 um (108 um2 each), since 54 um2 read 1.75 mV over 20 samples.
+     - Row ``comparator_offset`` (``offset`` bench, 20 mismatch samples at tt); the eight DC inputs
+       in the model's mismatch samples, offset included (*later*).

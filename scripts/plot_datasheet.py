@@ -1,0 +1,74 @@
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.sine import SIGNAL_BIN  # noqa: E402
+from measure.spectrum import sine_figures  # noqa: E402
+
+OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)", re.MULTILINE)
+
+
+def save(fig, ax, xlabel, ylabel, title, path):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.grid(alpha=0.3)
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def spectrum(run, out):
+    path = run / "spec" / "sine" / "tt" / "sine_codes.txt"
+    codes = [int(line) for line in path.read_text().split()]
+    figures = sine_figures(codes, SIGNAL_BIN)
+    samples = np.asarray(codes, float)
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    power[0] = 0.0
+    db = 10 * np.log10(np.maximum(power / power.max(), 1e-12))
+    freq = np.arange(len(power)) * 5.0 / len(codes)
+
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    ax.plot(freq, db, drawstyle="steps-mid", lw=1)
+    ax.set_ylim(-90, 5)
+    save(fig, ax, "frequency (MHz)", "dB relative to the tone",
+         f"{len(codes)} conversions at tt, schematic: ENOB {figures['enob']:.2f} bit, "
+         f"SFDR {figures['sfdr_dbc']:.1f} dBc", out / "sine_spectrum_tt.png")
+
+
+def offsets(run, out):
+    logs = sorted((run / "spec" / "offset").glob("tt_sample_*/run.log"))
+    values = []
+    for log in logs:
+        found = OFFSET.findall(log.read_text())
+        if not found:
+            raise SystemExit(f"{log}: no offset_mv")
+        values.append(float(found[-1]))
+    if not values:
+        raise SystemExit(f"{run}: no offset samples")
+    sigma = float(np.std(values, ddof=1))
+
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    ax.hist(values, bins=np.arange(-4.1, 4.2, 0.4), edgecolor="black", lw=0.5)
+    save(fig, ax, "input-referred offset (mV)", "samples",
+         f"comparator offset, {len(values)} mismatch samples at tt, schematic: sigma {sigma:.2f} mV",
+         out / "offset_tt.png")
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/hokan")
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc/plots")
+    out.mkdir(parents=True, exist_ok=True)
+    spectrum(run, out)
+    offsets(run, out)
+
+
+if __name__ == "__main__":
+    main()

@@ -41,3 +41,54 @@ them and come from the schematic unless said otherwise.
 - Fix: a 1.65 kohm res_high_po closes the diode connection between the two ports. It carries no DC
   current. The loop it forms has not been simulated for stability; by hand its pole is near 1.6 GHz
   against a 16 MHz loop.
+
+## Comparator offset above its row with a 54 um2 input pair
+
+- Seen: the `offset` bench read a sigma of 1.75 mV over its 20 mismatch samples at tt, against the
+  project row's 1.4 mV, with the preamplifier pair at 36/1.5 um (54 um2 each).
+- Cause: the offset was split by block in copies of the bench outside the project, with a local
+  `mc_mm_switch=0` in every subcircuit but one. The preamplifier alone gave the same offset as the
+  whole comparator, sample by sample; the isolation stage gave about 0.5 mV (8 samples) and the loads
+  and latch about 0.2 mV each. The pair's threshold difference, printed from an operating point for
+  seeds 1 to 40, has a sigma of 1.71 mV over the 20 seeds that the row uses and 1.33 mV over all 40,
+  against 1.13 mV from the kit's coefficient for nfet_01v8_lvt (5.456 mV um). 54 um2 left nothing for
+  the rest of the chain or for the spread of a 20-sample estimate.
+- Attempt 1: pair 72/1.5 um and isolation pair 8/0.75 um. Sigma 1.23 mV, but the bandwidth of
+  preamplifier and isolation stage fell from 180 to 105 MHz at tt (tau 1.51 ns against the plan's
+  1.15 ns settling budget). Dropped.
+- Attempt 2: pair 36/3 um, which keeps the drain side of a 36 um device, and isolation 8/0.75 um:
+  tau 1.14 ns at tt and 1.30 ns at ss_hot, because the wider isolation pair's Cgd is multiplied by its
+  own gain. Isolation 4/1.5 um instead: tau 1.13 ns at ss_hot. Both dropped.
+- Fix (attempt 3): pair 36/3 um (108 um2), isolation pair back at 4/0.75 um, preamplifier tail at
+  6 times the bias diode (57.5 uA at tt) and loads cut to 13 kohm, so that the preamplifier gain stays
+  near 5 and its output pole moves out. Sigma 1.31 mV over the 20 samples at tt
+  (`signoff sim signoff/hokan.toml offset --corner tt --samples 20`, then the whole `signoff run`);
+  tau 0.67 ns at tt and 0.93 ns at ss_hot. From the kit's coefficients the population sigma is near
+  1.0 mV (pair 0.74 mV, isolation stage 0.56 mV, the rest about 0.25 mV); that estimate was worked by
+  hand, not simulated.
+- Cost: the preamplifier draws 103 uW at tt against the plan's 72 uW; converter power is 273 uW
+  against 400 uW.
+
+## End of tracking to gates connected at its row
+
+- Seen: with the longer preamplifier pair, `track_order` read 1500.8 ps from the end of tracking to
+  the gates connected at ss_cold, against the project row's 1500 ps. The first cut had read 1499.2 ps:
+  it never had margin.
+- Cause: the connect and short drivers (1/2 um) took 130 to 145 ps per edge at ss_cold, and both delay
+  chains were set with more gap at ff_cold than the 150 ps row needs.
+- Fix: the connect drivers, their predriver, the NOR that gates them and the short drivers doubled;
+  the trk-to-sh chain at L = 0.27 um (was 0.32) and the sh-to-cn chain at L = 0.22 um (was 0.25).
+  1378 ps at ss_hot and a least gap of 172 ps at ff_cold (`signoff sim signoff/hokan.toml track_order`,
+  all four corners). A stronger trk_b driver (6/16 um) was tried as well and dropped: it raised the
+  trk to trk_b skew at ss_hot from 22 to 40 ps.
+
+## Top-plate load while tracking over its budget
+
+- Seen: the `switch` bench reads the sampling switch's off capacitance at the top plate as 22.8 to
+  30.9 fF over the corners. With the 10 fF wire estimate of netlist/wires.spice that is up to 41 fF,
+  and the junctions and overlap of the two connect switches on each plate add, by hand, about 7 fF: near
+  48 fF against the plan's 45 fF. The total is not measured by any bench.
+- Effect: the full scale moves with the corner by more than the plan's 0.5%, and `dc_inputs` reads
+  one code off at the ends at ss_hot, ss_cold and ff_cold, at its 1 LSB limit (see the first note).
+- Still open: the gate-bootstrapped switch that the specification leaves for later allows a smaller
+  device; half-size dummy switches would also cut the injection.
