@@ -3,6 +3,15 @@ import math
 import numpy as np
 
 
+def power_spectrum(codes):
+    """Power in each bin from DC to Nyquist, DC removed, without window."""
+    samples = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    power[0] = 0.0
+    power[-1] /= 2  # the Nyquist bin has no mirror
+    return power
+
+
 def sine_figures(codes, signal_bin):
     """SNDR, ENOB and SFDR of a coherently sampled sine, without window."""
     samples = np.asarray(codes, dtype=float)
@@ -13,9 +22,7 @@ def sine_figures(codes, signal_bin):
         raise ValueError(f"signal bin {signal_bin} outside 1..{count // 2 - 1}")
     if math.gcd(signal_bin, count) != 1:
         raise ValueError(f"signal bin {signal_bin} shares a factor with {count}: not coherent")
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    power[0] = 0.0
-    power[-1] /= 2  # the Nyquist bin has no mirror
+    power = power_spectrum(samples)
     signal = power[signal_bin]
     rest = np.delete(power, signal_bin)
     if signal <= 0:

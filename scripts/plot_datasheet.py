@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.sine import SIGNAL_BIN  # noqa: E402
-from measure.spectrum import sine_figures  # noqa: E402
+from measure.spectrum import power_spectrum, sine_figures  # noqa: E402
 
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)", re.MULTILINE)
 
@@ -29,9 +29,7 @@ def spectrum(run, out):
     path = run / "spec" / "sine" / "tt" / "sine_codes.txt"
     codes = [int(line) for line in path.read_text().split()]
     figures = sine_figures(codes, SIGNAL_BIN)
-    samples = np.asarray(codes, float)
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    power[0] = 0.0
+    power = power_spectrum(codes)
     db = 10 * np.log10(np.maximum(power / power.max(), 1e-12))
     freq = np.arange(len(power)) * 5.0 / len(codes)
 
