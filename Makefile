@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cdac sample_switch track_timing preamp isolation_stage strongarm_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated control unit signoff test sine datasheet clean
+.PHONY: all netlists generated control unit signoff test sine datasheet clean crossings offset100
 all: generated netlists control
 
 # NETLISTS
@@ -66,3 +66,22 @@ clean:
 # Written from the records of the last `signoff run signoff/hokan.toml`.
 datasheet:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/hokan doc/plots
+
+# CROSSINGS
+# Each block's shortest bench at the crossing corners of sweeps/crossings.toml, outside CI.
+# Every result, failures too, goes to build/crossings/summary.txt.
+CROSSING_CORNERS := ss_cold_rc_low ff_hot_low_vdd_rc_low ff_hot_low_vdd_rc_high ff_cold_rc_high sf_cold_low_vdd fs_cold_low_vdd
+CROSSING_BENCHES := switch track_order offset noise kickback residue dc
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; done | \
+	    xargs -P 4 -n 2 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	        > build/crossings/$$0.$$1.log 2>&1; echo "exit $$?" >> build/crossings/$$0.$$1.log'
+	@for log in build/crossings/*.log; do echo "== $$log"; grep -E "^(row|[a-z_]+ [a-z_]+:)|exit|rror" $$log; done \
+	    > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
+
+# OFFSET IN 100 SAMPLES
+# The comparator offset row uses 20 samples; this run shows its sigma over 100, outside CI.
+offset100: all
+	signoff sim signoff/hokan.toml offset --corner tt --samples 100 --out build/offset100 | tee build/offset100.log
