@@ -84,4 +84,4 @@ crossings: all
 # OFFSET IN 100 SAMPLES
 # The comparator offset row uses 20 samples; this run shows its sigma over 100, outside CI.
 offset100: all
-	signoff sim signoff/hokan.toml offset --corner tt --samples 100 --out build/offset100 | tee build/offset100.log
+	set -o pipefail; signoff sim signoff/hokan.toml offset --corner tt --samples 100 --out build/offset100 | tee build/offset100.log
