@@ -8,8 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cdac sample_switch track_timing preamp isolation_stage strongarm_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated control unit signoff test sine datasheet clean
-all: generated netlists control
+.PHONY: all netlists generated control layout lvs unit signoff test sine datasheet layout_plot clean
+all: generated netlists control layout lvs
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -18,6 +18,22 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# COMPARATOR LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# The schematic that LVS compares the layout with: the three blocks and the comparator above them.
+lvs: build/lvs/comparator.spice
+
+build/lvs/comparator.spice: build/xschem/preamp.spice build/xschem/isolation_stage.spice build/xschem/strongarm_latch.spice netlist/comparator.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
 
 # GENERATED SCHEMATICS
 # A committed schematic written by a script must be exactly what the script writes now.
@@ -61,6 +77,10 @@ sine: all
 
 clean:
 	rm -rf build
+
+# LAYOUT PLOT
+layout_plot: build/layout/comparator.gds
+	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py $< doc/plots/comparator_layout.png
 
 # DATASHEET PLOTS
 # Written from the records of the last `signoff run signoff/hokan.toml`.

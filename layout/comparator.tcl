@@ -1,0 +1,595 @@
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+
+# DEVICE SIZES (um)
+# Widths are per device, as in the schematics. The pair rows split each device into 2-finger units.
+set pair_w 36;   set pair_l 3;    set pair_nf 8      ;# preamplifier pair M1/M2, ABBA over two rows
+set ptail_w 24;  set ptail_l 1;   set ptail_nf 6     ;# preamplifier tail Mt
+set bias_w 4;    set bias_l 1                        ;# bias diode Mb
+set iso_w 4;     set iso_l 0.75;  set iso_nf 4       ;# isolation pair M1/M2, ABBA in one row
+set itail_w 12;  set itail_l 1;   set itail_nf 3     ;# isolation tail Mt
+set cn_w 4;      set cn_l 0.5                        ;# connect switches Mcnp/Mcnn, nfet_03v3_nvt
+set cp_w 4;      set cp_l 0.35                       ;# connect switches Mcpp/Mcpn, pfet_01v8_lvt
+set sn_w 1;      set sn_l 0.5                        ;# short switch Msn
+set sp_w 1;      set sp_l 0.35                       ;# short switch Msp
+set pload_w 1;   set pload_l 40;  set pload_seg 2    ;# preamplifier loads R1/R2, segments each
+set iload_w 1;   set iload_l 80;  set iload_seg 4    ;# isolation loads R1/R2
+set rbias_w 1;   set rbias_l 4                       ;# Rb
+set ck1p_w 0.84; set ck1n_w 0.42; set ck2p_w 2; set ck2n_w 1   ;# latch clock buffer
+set reset_w 0.42; set xp_w 2; set xn_w 2; set in_w 4; set in_l 0.3; set tail_w 4
+set setp_w 0.84; set setn_w 0.42; set norp_w 0.84; set norn_w 0.42
+set lmin 0.15
+
+# SETUP
+drc off
+snap internal
+set top comparator
+load $top
+set cells {}
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc centred {x y w h} {
+    box values [um [expr {$x - $w/2.0}]] [um [expr {$y - $h/2.0}]] [um [expr {$x + $w/2.0}]] [um [expr {$y + $h/2.0}]]
+}
+
+proc via1 {x y} { centred $x $y 0.26 0.26; sky130::via1_draw }
+proc via2 {x y} { centred $x $y 0.28 0.28; sky130::via2_draw }
+proc via3 {x y} { centred $x $y 0.32 0.32; sky130::via3_draw }
+
+# vertical m2 and horizontal m3 of the routing grid
+proc vwire {x y1 y2} { rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
+proc hwire {y x1 x2 {layer m3} {width 0.4}} {
+    rect $layer [expr {min($x1,$x2) - 0.2}] [expr {$y - $width/2.0}] [expr {max($x1,$x2) + 0.2}] [expr {$y + $width/2.0}]
+}
+
+proc text {name x y layer} {
+    centred $x $y 0.1 0.1
+    label $name c $layer
+}
+
+# One kit generator output per kind and size; devcell returns its name and box about its centre
+proc devcell {kind params} {
+    global cells top
+    set params [dict merge [sky130::${kind}_defaults] $params]
+    set name [string map {. p} [join [list [string range $kind 13 end] {*}[dict values [dict filter $params key w l nf nx viag*]]] _]]
+    if {[lsearch $cells $name] < 0} {
+        lappend cells $name
+        load $name
+        box 0 0 0 0
+        sky130::${kind}_draw $params
+    }
+    load $name
+    select top cell
+    set bbox [lmap v [box values] {magic::i2u $v}]
+    load $top
+    return [list $name $bbox]
+}
+
+proc place {kind x y params} {
+    lassign [devcell $kind $params] name bbox
+    box 0 0 0 0
+    getcell $name child 0 0 parent [um $x] [um $y]
+    lassign $bbox x1 y1 x2 y2
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# ABBA ROWS
+# Each letter of pattern is a 2-finger unit with its drain in the middle, so tails sit between units
+# and at both ends. The end dummies tie gate, drain and source to the tail, which LVS drops.
+# Drains of letter up rise on m3 to a bridge above the row, the other letter's fall to one below.
+# The top gate track takes the gates of letter top, the bottom track the other letter's.
+proc ccrow {kind x y wf l pattern up top} {
+    set units [string length $pattern]
+    set nf [expr {2 * $units + 2}]
+    set pitch [expr {$l + 0.29}]
+    set box [place $kind $x $y [list w $wf l $l nf $nf viagb 100]]
+    lassign $box x1 y1 x2 y2
+    set yt [expr {$y + $wf / 2.0 + 0.275}]
+    set yb [expr {$y - $wf / 2.0 - 0.275}]
+    set yup [expr {$y2 + 0.5}]
+    set ydown [expr {$y1 - 0.5}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x + ($i - $nf / 2.0) * $pitch}] }
+
+    # tail track
+    rect m2 [lindex $xs 0] [expr {$y - 0.38}] [lindex $xs end] [expr {$y - 0.12}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2 == 1 || $i == 0 || $i == $nf} { via1 [lindex $xs $i] [expr {$y - 0.25}] }
+    }
+
+    # dummy gates onto the outer tails
+    foreach side {0 1} {
+        set xo [lindex $xs [expr {$side ? $nf : 0}]]
+        set sign [expr {$side ? -1 : 1}]
+        rect m1 [expr {$xo - $sign * 0.115}] [expr {$y + $wf / 2.0 - 0.3}] [expr {$xo + $sign * 0.6}] [expr {$yt + 0.115}]
+    }
+
+    # drains and gates by letter
+    set bridge(up) {}
+    set bridge(down) {}
+    for {set u 0} {$u < $units} {incr u} {
+        set letter [string index $pattern $u]
+        set xd [lindex $xs [expr {2 * $u + 2}]]
+        via1 $xd [expr {$y + 0.25}]
+        via2 $xd [expr {$y + 0.25}]
+        if {$letter eq $up} {
+            rect m3 [expr {$xd - 0.2}] [expr {$y + 0.25}] [expr {$xd + 0.2}] $yup
+            lappend bridge(up) $xd
+        } else {
+            rect m3 [expr {$xd - 0.2}] [expr {$y + 0.25}] [expr {$xd + 0.2}] $ydown
+            lappend bridge(down) $xd
+        }
+        foreach k [list [expr {2 * $u + 1}] [expr {2 * $u + 2}]] {
+            set xg [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+            via1 $xg [expr {$letter eq $top ? $yt : $yb}]
+        }
+    }
+    foreach dir {up down} yy [list $yup $ydown] {
+        hwire $yy [tcl::mathfunc::min {*}$bridge($dir)] [tcl::mathfunc::max {*}$bridge($dir)]
+    }
+
+    # gate tracks
+    foreach yy [list $yt $yb] {
+        rect m2 [lindex $xs 0] [expr {$yy - 0.13}] [lindex $xs end] [expr {$yy + 0.13}]
+    }
+    return [dict create box $box left [lindex $xs 0] right [lindex $xs end] \
+        tail [expr {$y - 0.25}] gtop $yt gbottom $yb up $yup down $ydown \
+        upx $bridge(up) downx $bridge(down)]
+}
+
+# FINGERED DEVICES
+# Drains on an m2 track above the centre line, sources on one below, top gate contacts strapped in m1.
+proc fingers {kind x y w l nf} {
+    set wf [expr {double($w) / $nf}]
+    set ring [expr {[string match *pfet* $kind] ? "viagt" : "viagb"}]
+    set box [place $kind $x $y [list w $wf l $l nf $nf $ring 100]]
+    set pitch [expr {$l + 0.29}]
+    set poly [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+    set yt [expr {$y + $wf / 2.0 + $poly}]
+    set dy [expr {min(0.6, $wf / 2.0 - 0.2)}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xd [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        lappend xs $xd
+        via1 $xd [expr {$i % 2 ? $y - $dy : $y + $dy}]
+    }
+    foreach track [list [expr {$y + $dy}] [expr {$y - $dy}]] {
+        rect m2 [lindex $xs 0] [expr {$track - 0.13}] [lindex $xs end] [expr {$track + 0.13}]
+    }
+    set half [expr {max(0.085, $l / 2.0 - 0.02)}]
+    rect m1 [expr {$x - ($nf - 1) / 2.0 * $pitch - $half}] [expr {$yt - 0.115}] [expr {$x + ($nf - 1) / 2.0 * $pitch + $half}] [expr {$yt + 0.115}]
+    return [dict create box $box left [lindex $xs 0] right [lindex $xs end] drain [expr {$y + $dy}] source [expr {$y - $dy}] gate $yt]
+}
+
+# RESISTOR ROWS
+# Straight segments side by side; pattern letters A and B are the two resistors, D a dummy on avss.
+# Each resistor's segments are joined in series, alternately at the top and the bottom, so that with
+# an even count both ends come out at the bottom, where exits drop on m2 below the guard ring.
+proc resrow {x y w l pattern} {
+    set n [string length $pattern]
+    set box [place sky130_fd_pr__res_high_po_0p35 $x $y [list w $w l $l nx $n viagb 100 viagt 100]]
+    lassign $box x1 y1 x2 y2
+    set pitch [expr {$w + 0.48}]
+    set top [expr {$y + $l / 2.0 + 1.0}]
+    set bottom [expr {$y - $l / 2.0 - 1.0}]
+    set half [expr {$w / 2.0 - 0.05}]
+    foreach letter {A B} { set at($letter) {} }
+    for {set i 0} {$i < $n} {incr i} {
+        set xs [expr {$x + ($i - ($n - 1) / 2.0) * $pitch}]
+        set letter [string index $pattern $i]
+        if {$letter eq "D"} {
+            rect m1 [expr {$xs - $half}] [expr {$top + 0.9}] [expr {$xs + $half}] [expr {$y2 - 0.1}]
+            rect m1 [expr {$xs - $half}] [expr {$bottom - 0.9}] [expr {$xs + $half}] [expr {$y1 + 0.1}]
+        } else {
+            lappend at($letter) $xs
+        }
+    }
+    set exits {}
+    foreach letter {A B} offset {0.45 -0.45} {
+        set xs $at($letter)
+        for {set k 0} {$k < [llength $xs] - 1} {incr k} {
+            set yy [expr {$k % 2 ? $bottom + $offset : $top + $offset}]
+            via1 [lindex $xs $k] $yy
+            via1 [lindex $xs [expr {$k + 1}]] $yy
+            rect m2 [lindex $xs $k] [expr {$yy - 0.13}] [lindex $xs [expr {$k + 1}]] [expr {$yy + 0.13}]
+        }
+        foreach xe [list [lindex $xs 0] [lindex $xs end]] {
+            via1 $xe $bottom
+            vwire $xe $bottom [expr {$y1 - 0.3}]
+            lappend exits $xe
+        }
+    }
+    return [dict create box $box exits $exits bottom [expr {$y1 - 0.3}]]
+}
+
+# SINGLE DEVICES
+# Drain and source leave sideways in m1 at mid-height, the gate towards the channel between the
+# nfet and pfet rows, and the ring's m1 strip on the far side. Each exit ends in a via1.
+set pins {}
+set verticals {}
+set spans {}
+proc single {kind x y w l drain gate source {flip 0}} {
+    global pins
+    set p [string match *pfet* $kind]
+    set box [place $kind $x $y [list w $w l $l nf 1 [expr {$p ? "viagt" : "viagb"}] 100]]
+    lassign $box x1 y1 x2 y2
+    set sd [expr {$l / 2.0 + 0.145}]
+    set xl [expr {$x1 - 0.35}]
+    set xr [expr {$x2 + 0.35}]
+    rect m1 [expr {$x - $sd - 0.115}] [expr {$y - 0.15}] $xl [expr {$y + 0.15}]
+    rect m1 [expr {$x + $sd + 0.115}] [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+    via1 $xl $y
+    via1 $xr $y
+    if {$p} {
+        set pad [expr {$y - $w / 2.0 - 0.32}]
+        set yg [expr {$y1 - 0.35}]
+        set yring [expr {$y2 - 0.265}]
+    } else {
+        set pad [expr {$y + $w / 2.0 + 0.275}]
+        set yg [expr {$y2 + 0.35}]
+        set yring [expr {$y1 + 0.265}]
+    }
+    rect m1 [expr {$x - 0.15}] $pad [expr {$x + 0.15}] $yg
+    set spare [expr {$p ? $y + $w / 2.0 + 0.32 : $y - $w / 2.0 - 0.275}]
+    rect m1 [expr {$x - 0.2}] [expr {$spare - 0.115}] [expr {$x + 0.2}] [expr {$spare + 0.115}]
+    via1 $x $yg
+    via1 $x $yring
+    if {$flip} { lassign [list $drain $source] source drain }
+    lappend pins [list $drain $xl $y] [list $gate $x $yg] [list $source $xr $y] [list [expr {$p ? "avdd" : "avss"}] $x $yring]
+    return $box
+}
+
+# Columns of single devices from x: each column is {pfet nfet}, either may be {}, and each device
+# is {kind w l drain gate source flip}. A column's pfet and nfet share drain and gate nets where
+# they can, so that their m2 drops into the channel stay apart.
+proc halfwidth {device} {
+    lassign $device kind w l
+    set ring [expr {[string match *pfet* $kind] ? "viagt" : "viagb"}]
+    lassign [lindex [devcell $kind [list w $w l $l nf 1 $ring 100]] 1] x1 y1 x2 y2
+    return [expr {($x2 - $x1) / 2.0}]
+}
+
+proc columns {x yp yn gap list} {
+    foreach column $list {
+        set half 0
+        foreach device $column { if {[llength $device]} { set half [expr {max($half, [halfwidth $device])}] } }
+        set x [expr {$x + $half}]
+        foreach device $column yy [list $yp $yn] {
+            if {[llength $device]} { single {*}[lrange $device 0 0] $x $yy {*}[lrange $device 1 end] }
+        }
+        set x [expr {$x + $half + $gap}]
+    }
+    return $x
+}
+
+proc width {gap list} {
+    set total 0
+    foreach column $list {
+        set half 0
+        foreach device $column { if {[llength $device]} { set half [expr {max($half, [halfwidth $device])}] } }
+        set total [expr {$total + 2 * $half + $gap}]
+    }
+    return $total
+}
+
+# Tracks: every pin of a net drops on m2 to the net's m3 track
+proc tracks {ytracks {xmin -1e9} {xmax 1e9}} {
+    global pins verticals spans
+    foreach {net yy} $ytracks {
+        set xs {}
+        foreach pin $pins {
+            lassign $pin name px py
+            if {$name ne $net || $px < $xmin || $px > $xmax} continue
+            vwire $px $py $yy
+            via2 $px $yy
+            lappend xs $px
+            lappend verticals [list $net $px [expr {min($py,$yy)}] [expr {max($py,$yy)}]]
+        }
+        if {[llength $xs]} {
+            set span [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $yy]
+            hwire $yy {*}[lrange $span 0 1]
+            dict set spans $net $span
+        }
+    }
+}
+
+proc clashes {} {
+    global verticals
+    set n [llength $verticals]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $verticals $i] na xa a1 a2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $verticals $j] nb xb b1 b2
+            if {$na ne $nb && abs($xa - $xb) < 0.55 && $a1 < $b2 + 0.2 && $b1 < $a2 + 0.2} {
+                puts "CLASH $na $nb at x $xa $xb"
+            }
+        }
+    }
+}
+
+# PREAMPLIFIER PAIR
+# Row a is ABBA and row b BAAB, A being M1 (drain pa_n, gate gp) and B M2 (drain pa_p, gate gn).
+# The rows sit 1 um apart, so that the B bridges of both rows are one wire between them.
+set pair_wf [expr {double($pair_w) / $pair_nf}]
+set pair_pattern [string repeat ABBA [expr {$pair_nf / 8}]]
+set pair_x 40.0
+set pair_y 40.0
+set rowa [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $pair_y $pair_wf $pair_l $pair_pattern A A]
+lassign [dict get $rowa box] x1 y1 x2 y2
+set rowb_y [expr {$pair_y - ($y2 - $y1) - 1.0}]
+set rowb [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $rowb_y $pair_wf $pair_l [string map {A B B A} $pair_pattern] B B]
+set pl [dict get $rowa left]
+set pr [dict get $rowa right]
+
+# ring taps joined in li
+lassign [dict get $rowb box] bx1 by1 bx2 by2
+foreach xx [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
+    rect li [expr {$xx - 0.25}] [expr {$by2 - 0.25}] [expr {$xx + 0.25}] [expr {$y1 + 0.25}]
+}
+
+# gates to the left: gp outermost
+set xgp [expr {$pl - 2.4}]
+set xgn [expr {$pl - 1.4}]
+foreach row [list $rowa $rowb] key {gtop gbottom} {
+    set yy [dict get $row $key]
+    rect m2 $xgp [expr {$yy - 0.13}] $pl [expr {$yy + 0.13}]
+    via2 $xgp $yy
+}
+foreach row [list $rowa $rowb] key {gbottom gtop} {
+    set yy [dict get $row $key]
+    rect m2 $xgn [expr {$yy - 0.13}] $pl [expr {$yy + 0.13}]
+    via2 $xgn $yy
+}
+
+# A bridges joined on the right, tail outermost
+set xpa_n [expr {$pr + 1.4}]
+set xtail [expr {$pr + 2.4}]
+foreach row [list $rowa $rowb] key {up down} {
+    hwire [dict get $row $key] [lindex [dict get $row ${key}x] end] $xpa_n
+}
+rect m3 [expr {$xpa_n - 0.2}] [dict get $rowb down] [expr {$xpa_n + 0.2}] [dict get $rowa up]
+foreach row [list $rowa $rowb] {
+    set yy [dict get $row tail]
+    rect m2 $pr [expr {$yy - 0.13}] $xtail [expr {$yy + 0.13}]
+    via2 $xtail $yy
+}
+
+rect m3 [expr {$xgp - 0.2}] [dict get $rowb gbottom] [expr {$xgp + 0.2}] [dict get $rowa gtop]
+rect m3 [expr {$xgn - 0.2}] [dict get $rowa gbottom] [expr {$xgn + 0.2}] [dict get $rowb gtop]
+
+# PREAMPLIFIER TAIL AND BIAS
+# Mt, Mb and Rb share one centre line, so the nbias strap over their top gate contacts is one m1 wire.
+set ptail_wf [expr {double($ptail_w) / $ptail_nf}]
+set bias_y [expr {$by1 - 1.0 - max($ptail_wf / 2.0 + 1.3, $rbias_l / 2.0 + 2.95)}]
+set mt [fingers sky130_fd_pr__nfet_01v8 $pair_x $bias_y $ptail_w $ptail_l $ptail_nf]
+lassign [dict get $mt box] tx1 ty1 tx2 ty2
+rect li [expr {$tx1 + 0.25}] [expr {$ty2 - 0.25}] [expr {$tx1 + 0.75}] [expr {$by1 + 0.25}]
+rect m2 [dict get $mt right] [expr {[dict get $mt drain] - 0.13}] $xtail [expr {[dict get $mt drain] + 0.13}]
+via2 $xtail [dict get $mt drain]
+rect m3 [expr {$xtail - 0.2}] [dict get $mt drain] [expr {$xtail + 0.2}] [dict get $rowa tail]
+set xsink [expr {[dict get $mt left] + 0.6}]
+vwire $xsink [dict get $mt source] [expr {$ty1 + 0.265}]
+via1 $xsink [expr {$ty1 + 0.265}]
+
+set mb_x [expr {$tx1 - 1.2 - $bias_l / 2.0 - 1.0}]
+set mb [fingers sky130_fd_pr__nfet_01v8 $mb_x $bias_y $bias_w $bias_l 1]
+lassign [dict get $mb box] mx1 my1 mx2 my2
+rect li [expr {$mx2 - 0.45}] [expr {$bias_y - 0.5}] [expr {$tx1 + 0.45}] [expr {$bias_y + 0.5}]
+vwire [expr {[dict get $mb right] + 0.1}] [dict get $mb source] [expr {$my1 + 0.265}]
+via1 [expr {[dict get $mb right] + 0.1}] [expr {$my1 + 0.265}]
+
+set rb_x [expr {$mx1 - 2.0}]
+set rb [place sky130_fd_pr__res_high_po_0p35 $rb_x $bias_y [list w $rbias_w l $rbias_l nx 1 viagb 100]]
+lassign $rb rx1 ry1 rx2 ry2
+rect li [expr {$rx2 - 0.45}] [expr {$bias_y - 0.5}] [expr {$mx1 + 0.45}] [expr {$bias_y + 0.5}]
+set ygate [dict get $mt gate]
+rect m1 $pair_x [expr {$ygate - 0.115}] $rb_x [expr {$ygate + 0.115}]
+set yrb [expr {$bias_y - $rbias_l / 2.0 - 1.0}]
+via1 $rb_x $yrb
+vwire $rb_x $yrb [dict get $mb drain]
+rect m2 [expr {$rb_x - 0.13}] [expr {[dict get $mb drain] - 0.13}] [dict get $mb right] [expr {[dict get $mb drain] + 0.13}]
+text ibias $rb_x [dict get $mb drain] m2
+text nbias [expr {($rx2 + $mx1) / 2.0}] $ygate m1
+
+# PREAMPLIFIER LOADS
+# Tracks between the loads and row a, from the bottom: pa_p, pa_n, avdd.
+set yup [dict get $rowa up]
+set ypa_p [expr {$yup + 1.0}]
+set ypa_n [expr {$yup + 1.8}]
+set yvdd [expr {$yup + 2.6}]
+set res_bottom [expr {$yup + 3.4}]
+proc loads {x bottom w l segments} {
+    set seg [expr {double($l) / $segments}]
+    set pattern D[string repeat ABBA [expr {$segments / 2}]]D
+    return [resrow $x [expr {$bottom + $seg / 2.0 + 2.95}] $w $seg $pattern]
+}
+set pload [loads $pair_x $res_bottom $pload_w $pload_l $pload_seg]
+lassign [dict get $pload exits] ra_first ra_last rb_first rb_last
+lassign [dict get $pload box] lx1 ly1 lx2 ly2
+foreach xe [list $ra_first $rb_first] { vwire $xe [dict get $pload bottom] $yvdd; via2 $xe $yvdd }
+vwire $ra_last [dict get $pload bottom] $ypa_n
+via2 $ra_last $ypa_n
+vwire $rb_last [dict get $pload bottom] $ypa_p
+via2 $rb_last $ypa_p
+rect li [expr {$lx1 + 0.25}] [expr {$y2 - 0.25}] [expr {$lx1 + 0.75}] [expr {$ly1 + 0.25}]
+
+# pair outputs rise on m4
+set xrise_p [expr {$pair_x - 1.0}]
+set xrise_n [expr {$pair_x + 1.0}]
+via3 $xrise_p [dict get $rowa down]
+rect m4 [expr {$xrise_p - 0.165}] [dict get $rowa down] [expr {$xrise_p + 0.165}] $ypa_p
+via3 $xrise_p $ypa_p
+via3 $xrise_n $yup
+rect m4 [expr {$xrise_n - 0.165}] $yup [expr {$xrise_n + 0.165}] $ypa_n
+via3 $xrise_n $ypa_n
+
+# ISOLATION STAGE
+# One ABBA row, A being M1 (drain la_n, gate pa_p) and B M2 (drain la_p, gate pa_n), over its tail.
+set iso_wf [expr {double($iso_w) / $iso_nf}]
+set itail_wf [expr {double($itail_w) / $itail_nf}]
+set iso_units [expr {$iso_nf / 2 * 2}]
+set iso_half [expr {($iso_units + 1) * ($iso_l + 0.29) + 1.2}]
+set iso_x [expr {$xtail + 3.4 + $iso_half}]
+set itail_y [expr {$ygate - $itail_wf / 2.0 - 0.275}]
+set itail_x $iso_x
+set it [fingers sky130_fd_pr__nfet_01v8 $itail_x $itail_y $itail_w $itail_l $itail_nf]
+lassign [dict get $it box] ix1 iy1 ix2 iy2
+rect m1 $pair_x [expr {$ygate - 0.115}] $itail_x [expr {$ygate + 0.115}]
+set xsink [expr {[dict get $it left] + 0.6}]
+vwire $xsink [dict get $it source] [expr {$iy1 + 0.265}]
+via1 $xsink [expr {$iy1 + 0.265}]
+
+set iso_y [expr {$iy2 + 1.5 + $iso_wf / 2.0 + 1.1}]
+set isorow [ccrow sky130_fd_pr__nfet_01v8 $iso_x $iso_y $iso_wf $iso_l [string repeat ABBA [expr {$iso_nf / 4}]] A A]
+lassign [dict get $isorow box] jx1 jy1 jx2 jy2
+rect li [expr {$jx1 + 0.25}] [expr {$iy2 - 0.25}] [expr {$jx1 + 0.75}] [expr {$jy1 + 0.25}]
+set il [dict get $isorow left]
+set ir [dict get $isorow right]
+
+# tail on the right
+set xitail [expr {$ir + 1.4}]
+foreach yy [list [dict get $isorow tail] [dict get $it drain]] xx [list $ir [dict get $it right]] {
+    rect m2 $xx [expr {$yy - 0.13}] $xitail [expr {$yy + 0.13}]
+    via2 $xitail $yy
+}
+rect m3 [expr {$xitail - 0.2}] [dict get $it drain] [expr {$xitail + 0.2}] [dict get $isorow tail]
+
+# gates from the pa tracks on the left
+set xg_p [expr {$il - 2.4}]
+set xg_n [expr {$il - 1.4}]
+hwire $ypa_p $xrise_p $xg_p
+hwire $ypa_n $xrise_n $xg_n
+foreach xx [list $xg_p $xg_n] yy [list [dict get $isorow gtop] [dict get $isorow gbottom]] ytrack [list $ypa_p $ypa_n] {
+    rect m2 $xx [expr {$yy - 0.13}] $il [expr {$yy + 0.13}]
+    via2 $xx $yy
+    rect m3 [expr {$xx - 0.2}] $yy [expr {$xx + 0.2}] $ytrack
+}
+
+# ISOLATION LOADS
+set iload [loads $iso_x $res_bottom $iload_w $iload_l $iload_seg]
+lassign [dict get $iload exits] ia_first ia_last ib_first ib_last
+lassign [dict get $iload box] kx1 ky1 kx2 ky2
+foreach xe [list $ia_first $ib_first] { vwire $xe [dict get $iload bottom] $yvdd; via2 $xe $yvdd }
+rect li [expr {$kx1 + 0.25}] [expr {$jy2 - 0.25}] [expr {$kx1 + 0.75}] [expr {$ky1 + 0.25}]
+hwire $yvdd $ra_first $ib_first
+
+# la_n leaves on the A bridge, la_p comes round the left end of the row and over it
+set yla_n [dict get $isorow up]
+set yla_p [expr {$yla_n + 0.8}]
+set xla_p [expr {$il - 0.5}]
+vwire $ia_last [dict get $iload bottom] $yla_n
+via2 $ia_last $yla_n
+vwire $ib_last [dict get $iload bottom] $yla_p
+via2 $ib_last $yla_p
+hwire [dict get $isorow down] [lindex [dict get $isorow downx] 0] $xla_p
+hwire $yla_n [lindex [dict get $isorow upx] end] $ia_last
+hwire $yla_p $xla_p $ib_last
+rect m3 [expr {$xla_p - 0.2}] [dict get $isorow down] [expr {$xla_p + 0.2}] $yla_p
+
+# INPUT SWITCHES
+# nfet_03v3_nvt row below its channel, pfet_01v8_lvt row above; gp on the left device, gn on the right
+set nvt sky130_fd_pr__nfet_03v3_nvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set ygn 36.2
+set ysw_low [expr {$ygn - 6 * 0.8}]
+set sw_x 5.0
+set sw_yn [expr {$ysw_low - 0.8 - [lindex [lindex [devcell $nvt [list w $cn_w l $cn_l nf 1 viagb 100]] 1] 3] - 0.4}]
+set sw_yp [expr {$ygn + 2.4 - [lindex [lindex [devcell $plvt [list w $cp_w l $cp_l nf 1 viagt 100]] 1] 1] + 0.4}]
+columns $sw_x $sw_yp $sw_yn 1.4 [list \
+    [list [list $plvt $cp_w $cp_l gp cn_b topp 1] [list $nvt $cn_w $cn_l gp cn topp 1]] \
+    [list [list $plvt $sp_w $sp_l gn sh_b gp 1] [list $nvt $sn_w $sn_l gp sh gn 0]] \
+    [list [list $plvt $cp_w $cp_l gn cn_b topn 0] [list $nvt $cn_w $cn_l gn cn topn 0]]]
+set ygp [expr {$ygn - 0.8}]
+tracks [list topp [expr {$ysw_low}] topn [expr {$ysw_low + 0.8}] cn [expr {$ysw_low + 1.6}] sh [expr {$ysw_low + 2.4}] \
+    gp $ygp gn $ygn cn_b [expr {$ygn + 0.8}] sh_b [expr {$ygn + 1.6}]]
+hwire $ygp $sw_x $xgp
+via2 20.4 $ygn
+rect m2 20.4 [expr {$ygn - 0.13}] $xgn [expr {$ygn + 0.13}]
+via2 $xgn $ygn
+hwire $ygn $sw_x 20.4
+foreach net {topp topn cn sh cn_b sh_b} {
+    lassign [dict get $spans $net] xa xb yy
+    hwire $yy [expr {$sw_x - 1.0}] $xa
+    text $net [expr {$sw_x - 1.0}] $yy m3
+}
+
+# STRONGARM LATCH
+# Columns are listed from the axis outwards for the la_p side and mirrored for the la_n side, where
+# every net takes its partner's name and drains face outwards. The clock buffer sits at the far end.
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set half_side [list \
+    [list [list $pfet $reset_w $lmin dp clk_i avdd 0] [list $nfet $in_w $in_l dp la_p ts 0]] \
+    [list [list $pfet $reset_w $lmin xp clk_i avdd 0] {}] \
+    [list [list $pfet $xp_w $lmin xp xn avdd 0] [list $nfet $xn_w $lmin xp xn dp 0]] \
+    [list [list $pfet $setp_w $lmin setp xp avdd 0] [list $nfet $setn_w $lmin setp xp avss 0]] \
+    [list [list $pfet $norp_w $lmin pb setp avdd 0] [list $nfet $norn_w $lmin outn setp avss 0]] \
+    [list [list $pfet $norp_w $lmin outn outp pb 0] [list $nfet $norn_w $lmin outn outp avss 0]]]
+set partner {xp xn xn xp dp dn dn dp la_p la_n la_n la_p setp setn setn setp outp outn outn outp pa pb pb pa}
+proc mirror {column} {
+    global partner
+    set out {}
+    foreach device $column {
+        if {![llength $device]} { lappend out {}; continue }
+        lassign $device kind w l drain gate source flip
+        set nets [lmap net [list $drain $gate $source] { expr {[dict exists $partner $net] ? [dict get $partner $net] : $net} }]
+        lappend out [list $kind $w $l {*}$nets [expr {1 - $flip}]]
+    }
+    return $out
+}
+set latch_columns [concat [lreverse $half_side] [list [list {} [list $nfet $tail_w $lmin ts clk_i avss 0]]] \
+    [lmap column $half_side {mirror $column}] \
+    [list [list [list $pfet $ck1p_w $lmin clk_b clk avdd 0] [list $nfet $ck1n_w $lmin clk_b clk avss 0]] \
+          [list [list $pfet $ck2p_w $lmin clk_i clk_b avdd 0] [list $nfet $ck2n_w $lmin clk_i clk_b avss 0]]]]
+set latch_nets {la_n la_p ts dp dn xp xn setp setn outn outp pa pb clk_i clk_b clk}
+set latch_x [expr {$xitail + 3.5}]
+set latch_yn [expr {$yla_n - 0.6 - 0.35 - [lindex [lindex [devcell $nfet [list w $in_w l $in_l nf 1 viagb 100]] 1] 3]}]
+set ytop [expr {$yla_n + 0.8 * ([llength $latch_nets] - 1)}]
+set latch_yp [expr {$ytop + 0.6 + 0.35 - [lindex [lindex [devcell $pfet [list w $ck2p_w l $lmin nf 1 viagt 100]] 1] 1]}]
+set latch_end [columns $latch_x $latch_yp $latch_yn 1.4 $latch_columns]
+lappend pins [list la_n $ia_last $yla_n] [list la_p $ib_last $yla_p]
+set ylist {}
+foreach net $latch_nets { lappend ylist $net [expr {$yla_n + 0.8 * [llength $ylist] / 2}] }
+tracks $ylist
+
+# SUPPLIES
+# avdd: the loads' track, the switches' pfets and a latch rail above its pfets. avss: one rail
+# under everything, reached by the rings of the switch and latch rows and of both tails.
+set ylvdd [expr {$latch_yp + [lindex [lindex [devcell $pfet [list w $ck2p_w l $lmin nf 1 viagt 100]] 1] 3] + 1.0}]
+tracks [list avdd $yvdd] -1e9 [expr {$latch_x - 1}]
+tracks [list avdd $ylvdd] [expr {$latch_x - 1}] 1e9
+hwire $yvdd $sw_x [expr {$latch_x - 1.5}]
+rect m3 [expr {$latch_x - 1.7}] $yvdd [expr {$latch_x - 1.3}] $ylvdd
+hwire $ylvdd [expr {$latch_x - 1.5}] $latch_end
+lappend pins [list avss [expr {[dict get $mt left] + 0.6}] [expr {$ty1 + 0.265}]] [list avss [expr {[dict get $it left] + 0.6}] [expr {$iy1 + 0.265}]]
+set yvss [expr {min($ry1, $latch_yn - 4.0) - 1.0}]
+tracks [list avss $yvss]
+hwire $yvss $sw_x $latch_end
+
+# LABELS
+text avdd $sw_x $yvdd m3
+text avss $sw_x $yvss m3
+foreach net {clk outp outn} {
+    lassign [dict get $spans $net] xa xb yy
+    hwire $yy $xb $latch_end
+    text $net $latch_end $yy m3
+}
+foreach net {la_p la_n} {
+    lassign [dict get $spans $net] xa xb yy
+    text $net $xb $yy m3
+}
+text pa_p [expr {$xrise_p + 0.5}] $ypa_p m3
+text pa_n [expr {$xrise_n + 0.5}] $ypa_n m3
+
+# OUTPUT
+clashes
+select top cell
+puts "cell box (um): [lmap v [box values] {magic::i2u $v}]"
+file mkdir build/layout
+gds write build/layout/comparator.gds
+quit -noprompt
