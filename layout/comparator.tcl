@@ -314,15 +314,16 @@ proc clashes {} {
 
 # PREAMPLIFIER PAIR
 # Row a is ABBA and row b BAAB, A being M1 (drain pa_n, gate gp) and B M2 (drain pa_p, gate gn).
-# The rows sit 1 um apart, so that the B bridges of both rows are one wire between them.
+# In both rows the middle units' drains rise and the end units' fall, so each output has one
+# bridge over its middle units and one over its end units, and both outputs carry the same wire.
 set pair_wf [expr {double($pair_w) / $pair_nf}]
 set pair_pattern [string repeat ABBA [expr {$pair_nf / 8}]]
 set pair_x 40.0
 set pair_y 40.0
 set rowa [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $pair_y $pair_wf $pair_l $pair_pattern A A]
 lassign [dict get $rowa box] x1 y1 x2 y2
-set rowb_y [expr {$pair_y - ($y2 - $y1) - 1.0}]
-set rowb [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $rowb_y $pair_wf $pair_l [string map {A B B A} $pair_pattern] B B]
+set rowb_y [expr {$pair_y - ($y2 - $y1) - 1.8}]
+set rowb [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $rowb_y $pair_wf $pair_l [string map {A B B A} $pair_pattern] A B]
 set pl [dict get $rowa left]
 set pr [dict get $rowa right]
 
@@ -346,13 +347,8 @@ foreach row [list $rowa $rowb] key {gbottom gtop} {
     via2 $xgn $yy
 }
 
-# A bridges joined on the right, tail outermost
-set xpa_n [expr {$pr + 1.4}]
-set xtail [expr {$pr + 2.4}]
-foreach row [list $rowa $rowb] key {up down} {
-    hwire [dict get $row $key] [lindex [dict get $row ${key}x] end] $xpa_n
-}
-rect m3 [expr {$xpa_n - 0.2}] [dict get $rowb down] [expr {$xpa_n + 0.2}] [dict get $rowa up]
+# tail on the right
+set xtail [expr {$pr + 1.4}]
 foreach row [list $rowa $rowb] {
     set yy [dict get $row tail]
     rect m2 $pr [expr {$yy - 0.13}] $xtail [expr {$yy + 0.13}]
@@ -418,15 +414,13 @@ vwire $rb_last [dict get $pload bottom] $ypa_p
 via2 $rb_last $ypa_p
 rect li [expr {$lx1 + 0.25}] [expr {$y2 - 0.25}] [expr {$lx1 + 0.75}] [expr {$ly1 + 0.25}]
 
-# pair outputs rise on m4
+# pair outputs rise on m4 through both of their bridges
 set xrise_p [expr {$pair_x - 1.0}]
 set xrise_n [expr {$pair_x + 1.0}]
-via3 $xrise_p [dict get $rowa down]
-rect m4 [expr {$xrise_p - 0.165}] [dict get $rowa down] [expr {$xrise_p + 0.165}] $ypa_p
-via3 $xrise_p $ypa_p
-via3 $xrise_n $yup
-rect m4 [expr {$xrise_n - 0.165}] $yup [expr {$xrise_n + 0.165}] $ypa_n
-via3 $xrise_n $ypa_n
+foreach xx [list $xrise_p $xrise_n] ylist [list [list [dict get $rowb down] [dict get $rowa down] $ypa_p] [list [dict get $rowb up] $yup $ypa_n]] {
+    foreach yy $ylist { via3 $xx $yy }
+    rect m4 [expr {$xx - 0.165}] [lindex $ylist 0] [expr {$xx + 0.165}] [lindex $ylist end]
+}
 
 # ISOLATION STAGE
 # One ABBA row, A being M1 (drain la_n, gate pa_p) and B M2 (drain la_p, gate pa_n), over its tail.
@@ -497,16 +491,18 @@ set nvt sky130_fd_pr__nfet_03v3_nvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set ygn 36.2
 set ysw_low [expr {$ygn - 6 * 0.8}]
+set ysw_high [expr {$ygn + 3 * 0.8}]
 set sw_x 5.0
 set sw_yn [expr {$ysw_low - 0.8 - [lindex [lindex [devcell $nvt [list w $cn_w l $cn_l nf 1 viagb 100]] 1] 3] - 0.4}]
-set sw_yp [expr {$ygn + 2.4 - [lindex [lindex [devcell $plvt [list w $cp_w l $cp_l nf 1 viagt 100]] 1] 1] + 0.4}]
+set sw_yp [expr {$ysw_high + 0.8 - [lindex [lindex [devcell $plvt [list w $cp_w l $cp_l nf 1 viagt 100]] 1] 1] + 0.4}]
 columns $sw_x $sw_yp $sw_yn 1.4 [list \
     [list [list $plvt $cp_w $cp_l gp cn_b topp 1] [list $nvt $cn_w $cn_l gp cn topp 1]] \
     [list [list $plvt $sp_w $sp_l gn sh_b gp 1] [list $nvt $sn_w $sn_l gp sh gn 0]] \
     [list [list $plvt $cp_w $cp_l gn cn_b topn 0] [list $nvt $cn_w $cn_l gn cn topn 0]]]
+# The switch controls take the outer tracks, one track clear of topp, topn, gp and gn.
 set ygp [expr {$ygn - 0.8}]
-tracks [list topp [expr {$ysw_low}] topn [expr {$ysw_low + 0.8}] cn [expr {$ysw_low + 1.6}] sh [expr {$ysw_low + 2.4}] \
-    gp $ygp gn $ygn cn_b [expr {$ygn + 0.8}] sh_b [expr {$ygn + 1.6}]]
+tracks [list cn $ysw_low sh [expr {$ysw_low + 0.8}] topp [expr {$ygn - 2.4}] topn [expr {$ygn - 1.6}] \
+    gp $ygp gn $ygn sh_b [expr {$ysw_high - 0.8}] cn_b $ysw_high]
 hwire $ygp $sw_x $xgp
 via2 20.4 $ygn
 rect m2 20.4 [expr {$ygn - 0.13}] $xgn [expr {$ygn + 0.13}]
@@ -556,6 +552,9 @@ lappend pins [list la_n $ia_last $yla_n] [list la_p $ib_last $yla_p]
 set ylist {}
 foreach net $latch_nets { lappend ylist $net [expr {$yla_n + 0.8 * [llength $ylist] / 2}] }
 tracks $ylist
+
+# la_p runs on to Min2's gate, so that both inputs cross the same drops from ts and clk_i
+hwire $yla_p [lindex [dict get $spans la_p] 1] [lindex [dict get $spans la_n] 1]
 
 # SUPPLIES
 # avdd: the loads' track, the switches' pfets and a latch rail above its pfets. avss: one rail
