@@ -445,13 +445,14 @@ rect li [expr {$jx1 + 0.25}] [expr {$iy2 - 0.25}] [expr {$jx1 + 0.75}] [expr {$j
 set il [dict get $isorow left]
 set ir [dict get $isorow right]
 
-# tail on the right
+# tail on the left, inside the gate drops
 set xitail [expr {$ir + 1.4}]
-foreach yy [list [dict get $isorow tail] [dict get $it drain]] xx [list $ir [dict get $it right]] {
-    rect m2 $xx [expr {$yy - 0.13}] $xitail [expr {$yy + 0.13}]
-    via2 $xitail $yy
+set xtail2 [expr {$il - 0.5}]
+foreach yy [list [dict get $isorow tail] [dict get $it drain]] xx [list $il [dict get $it left]] {
+    rect m2 $xtail2 [expr {$yy - 0.13}] $xx [expr {$yy + 0.13}]
+    via2 $xtail2 $yy
 }
-rect m3 [expr {$xitail - 0.2}] [dict get $it drain] [expr {$xitail + 0.2}] [dict get $isorow tail]
+rect m3 [expr {$xtail2 - 0.2}] [dict get $it drain] [expr {$xtail2 + 0.2}] [dict get $isorow tail]
 
 # gates from the pa tracks on the left
 set xg_p [expr {$il - 2.4}]
@@ -472,18 +473,18 @@ foreach xe [list $ia_first $ib_first] { vwire $xe [dict get $iload bottom] $yvdd
 rect li [expr {$kx1 + 0.25}] [expr {$jy2 - 0.25}] [expr {$kx1 + 0.75}] [expr {$ky1 + 0.25}]
 hwire $yvdd $ra_first $ib_first
 
-# la_n leaves on the A bridge, la_p comes round the left end of the row and over it
+# la_n leaves on the A bridge over the row, la_p on the B bridge under it and an m4 hop at the right
 set yla_n [dict get $isorow up]
-set yla_p [expr {$yla_n + 0.8}]
-set xla_p [expr {$il - 0.5}]
+set yla_p [expr {$yla_n + 1.6}]
 vwire $ia_last [dict get $iload bottom] $yla_n
 via2 $ia_last $yla_n
 vwire $ib_last [dict get $iload bottom] $yla_p
 via2 $ib_last $yla_p
-hwire [dict get $isorow down] [lindex [dict get $isorow downx] 0] $xla_p
 hwire $yla_n [lindex [dict get $isorow upx] end] $ia_last
-hwire $yla_p $xla_p $ib_last
-rect m3 [expr {$xla_p - 0.2}] [dict get $isorow down] [expr {$xla_p + 0.2}] $yla_p
+hwire [dict get $isorow down] [lindex [dict get $isorow downx] end] $xitail
+hwire $yla_p $ib_last $xitail
+foreach yy [list [dict get $isorow down] $yla_p] { via3 $xitail $yy }
+rect m4 [expr {$xitail - 0.165}] [dict get $isorow down] [expr {$xitail + 0.165}] $yla_p
 
 # INPUT SWITCHES
 # nfet_03v3_nvt row below its channel, pfet_01v8_lvt row above; gp on the left device, gn on the right
@@ -545,12 +546,13 @@ set latch_columns [concat [lreverse $half_side] [list [list {} [list $nfet $tail
 set latch_nets {la_n la_p ts dp dn xp xn setp setn outn outp pa pb clk_i clk_b clk}
 set latch_x [expr {$xitail + 3.5}]
 set latch_yn [expr {$yla_n - 0.6 - 0.35 - [lindex [lindex [devcell $nfet [list w $in_w l $in_l nf 1 viagb 100]] 1] 3]}]
-set ytop [expr {$yla_n + 0.8 * ([llength $latch_nets] - 1)}]
+set ytop [expr {$yla_n + 0.8 * ([llength $latch_nets] + 1)}]
 set latch_yp [expr {$ytop + 0.6 + 0.35 - [lindex [lindex [devcell $pfet [list w $ck2p_w l $lmin nf 1 viagt 100]] 1] 1]}]
 set latch_end [columns $latch_x $latch_yp $latch_yn 1.4 $latch_columns]
 lappend pins [list la_n $ia_last $yla_n] [list la_p $ib_last $yla_p]
-set ylist {}
-foreach net $latch_nets { lappend ylist $net [expr {$yla_n + 0.8 * [llength $ylist] / 2}] }
+# la_n and la_p keep a free track between them and another above them
+set ylist [list la_n $yla_n la_p $yla_p]
+foreach net [lrange $latch_nets 2 end] { lappend ylist $net [expr {$yla_p + 0.8 * [llength $ylist] / 2}] }
 tracks $ylist
 
 # la_p runs on to Min2's gate, so that both inputs cross the same drops from ts and clk_i
