@@ -2,16 +2,16 @@
 
 # DEVICE SIZES (um)
 # Widths are per device, as in the schematics. The pair rows split each device into 2-finger units.
-set pair_w 36;   set pair_l 3;    set pair_nf 8      ;# preamplifier pair M1/M2, ABBA over two rows
+set pair_w 36;   set pair_l 3;    set pair_nf 8      ;# preamplifier pair M1/M2, ABBA over two rows, nf a multiple of 8
 set ptail_w 24;  set ptail_l 1;   set ptail_nf 6     ;# preamplifier tail Mt
 set bias_w 4;    set bias_l 1                        ;# bias diode Mb
-set iso_w 4;     set iso_l 0.75;  set iso_nf 4       ;# isolation pair M1/M2, ABBA in one row
+set iso_w 4;     set iso_l 0.75;  set iso_nf 4       ;# isolation pair M1/M2, ABBA in one row, nf a multiple of 4
 set itail_w 12;  set itail_l 1;   set itail_nf 3     ;# isolation tail Mt
 set cn_w 4;      set cn_l 0.5                        ;# connect switches Mcnp/Mcnn, nfet_03v3_nvt
 set cp_w 4;      set cp_l 0.35                       ;# connect switches Mcpp/Mcpn, pfet_01v8_lvt
 set sn_w 1;      set sn_l 0.5                        ;# short switch Msn
 set sp_w 1;      set sp_l 0.35                       ;# short switch Msp
-set pload_w 1;   set pload_l 40;  set pload_seg 2    ;# preamplifier loads R1/R2, segments each
+set pload_w 1;   set pload_l 40;  set pload_seg 2    ;# preamplifier loads R1/R2, an even number of segments each
 set iload_w 1;   set iload_l 80;  set iload_seg 4    ;# isolation loads R1/R2
 set rbias_w 1;   set rbias_l 4                       ;# Rb
 set ck1p_w 0.84; set ck1n_w 0.42; set ck2p_w 2; set ck2n_w 1   ;# latch clock buffer
@@ -277,6 +277,19 @@ proc width {gap list} {
     return $total
 }
 
+# Half-height of the tallest pfet (side 0) or nfet (side 1) in a list of columns
+proc tallest {list side} {
+    set half 0
+    foreach column $list {
+        set device [lindex $column $side]
+        if {![llength $device]} continue
+        lassign $device kind w l
+        set ring [expr {$side ? "viagb" : "viagt"}]
+        set half [expr {max($half, [lindex [lindex [devcell $kind [list w $w l $l nf 1 $ring 100]] 1] 3])}]
+    }
+    return $half
+}
+
 # Tracks: every pin of a net drops on m2 to the net's m3 track
 proc tracks {ytracks {xmin -1e9} {xmax 1e9}} {
     global pins verticals spans
@@ -300,6 +313,7 @@ proc tracks {ytracks {xmin -1e9} {xmax 1e9}} {
 
 proc clashes {} {
     global verticals
+    set found 0
     set n [llength $verticals]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $verticals $i] na xa a1 a2
@@ -307,9 +321,11 @@ proc clashes {} {
             lassign [lindex $verticals $j] nb xb b1 b2
             if {$na ne $nb && abs($xa - $xb) < 0.55 && $a1 < $b2 + 0.2 && $b1 < $a2 + 0.2} {
                 puts "CLASH $na $nb at x $xa $xb"
+                incr found
             }
         }
     }
+    return $found
 }
 
 # PREAMPLIFIER PAIR
@@ -318,7 +334,15 @@ proc clashes {} {
 # bridge over its middle units and one over its end units, and both outputs carry the same wire.
 set pair_wf [expr {double($pair_w) / $pair_nf}]
 set pair_pattern [string repeat ABBA [expr {$pair_nf / 8}]]
-set pair_x 40.0
+set nvt sky130_fd_pr__nfet_03v3_nvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set switch_columns [list \
+    [list [list $plvt $cp_w $cp_l gp cn_b topp 1] [list $nvt $cn_w $cn_l gp cn topp 1]] \
+    [list [list $plvt $sp_w $sp_l gn sh_b gp 1] [list $nvt $sn_w $sn_l gp sh gn 0]] \
+    [list [list $plvt $cp_w $cp_l gn cn_b topn 0] [list $nvt $cn_w $cn_l gn cn topn 0]]]
+set sw_x 5.0
+set pair_box [lindex [devcell sky130_fd_pr__nfet_01v8_lvt [list w $pair_wf l $pair_l nf [expr {$pair_nf + 2}] viagb 100]] 1]
+set pair_x [expr {$sw_x + [width 1.4 $switch_columns] + 4.0 - [lindex $pair_box 0]}]
 set pair_y 40.0
 set rowa [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $pair_y $pair_wf $pair_l $pair_pattern A A]
 lassign [dict get $rowa box] x1 y1 x2 y2
@@ -426,8 +450,7 @@ foreach xx [list $xrise_p $xrise_n] ylist [list [list [dict get $rowb down] [dic
 # One ABBA row, A being M1 (drain la_n, gate pa_p) and B M2 (drain la_p, gate pa_n), over its tail.
 set iso_wf [expr {double($iso_w) / $iso_nf}]
 set itail_wf [expr {double($itail_w) / $itail_nf}]
-set iso_units [expr {$iso_nf / 2 * 2}]
-set iso_half [expr {($iso_units + 1) * ($iso_l + 0.29) + 1.2}]
+set iso_half [expr {($iso_nf + 1) * ($iso_l + 0.29) + 1.2}]
 set iso_x [expr {$xtail + 3.4 + $iso_half}]
 set itail_y [expr {$ygate - $itail_wf / 2.0 - 0.275}]
 set itail_x $iso_x
@@ -488,27 +511,22 @@ rect m4 [expr {$xitail - 0.165}] [dict get $isorow down] [expr {$xitail + 0.165}
 
 # INPUT SWITCHES
 # nfet_03v3_nvt row below its channel, pfet_01v8_lvt row above; gp on the left device, gn on the right
-set nvt sky130_fd_pr__nfet_03v3_nvt
-set plvt sky130_fd_pr__pfet_01v8_lvt
-set ygn 36.2
+set ygn [expr {([dict get $rowa gbottom] + [dict get $rowb gtop]) / 2.0}]
 set ysw_low [expr {$ygn - 6 * 0.8}]
 set ysw_high [expr {$ygn + 3 * 0.8}]
-set sw_x 5.0
 set sw_yn [expr {$ysw_low - 0.8 - [lindex [lindex [devcell $nvt [list w $cn_w l $cn_l nf 1 viagb 100]] 1] 3] - 0.4}]
 set sw_yp [expr {$ysw_high + 0.8 - [lindex [lindex [devcell $plvt [list w $cp_w l $cp_l nf 1 viagt 100]] 1] 1] + 0.4}]
-columns $sw_x $sw_yp $sw_yn 1.4 [list \
-    [list [list $plvt $cp_w $cp_l gp cn_b topp 1] [list $nvt $cn_w $cn_l gp cn topp 1]] \
-    [list [list $plvt $sp_w $sp_l gn sh_b gp 1] [list $nvt $sn_w $sn_l gp sh gn 0]] \
-    [list [list $plvt $cp_w $cp_l gn cn_b topn 0] [list $nvt $cn_w $cn_l gn cn topn 0]]]
+columns $sw_x $sw_yp $sw_yn 1.4 $switch_columns
 # The switch controls take the outer tracks, one track clear of topp, topn, gp and gn.
 set ygp [expr {$ygn - 0.8}]
 tracks [list cn $ysw_low sh [expr {$ysw_low + 0.8}] topp [expr {$ygn - 2.4}] topn [expr {$ygn - 1.6}] \
     gp $ygp gn $ygn sh_b [expr {$ysw_high - 0.8}] cn_b $ysw_high]
+set xjog [expr {$xgp - 0.8}]
 hwire $ygp $sw_x $xgp
-via2 20.4 $ygn
-rect m2 20.4 [expr {$ygn - 0.13}] $xgn [expr {$ygn + 0.13}]
+hwire $ygn $sw_x $xjog
+via2 $xjog $ygn
+rect m2 $xjog [expr {$ygn - 0.13}] $xgn [expr {$ygn + 0.13}]
 via2 $xgn $ygn
-hwire $ygn $sw_x 20.4
 foreach net {topp topn cn sh cn_b sh_b} {
     lassign [dict get $spans $net] xa xb yy
     hwire $yy [expr {$sw_x - 1.0}] $xa
@@ -544,10 +562,10 @@ set latch_columns [concat [lreverse $half_side] [list [list {} [list $nfet $tail
     [list [list [list $pfet $ck1p_w $lmin clk_b clk avdd 0] [list $nfet $ck1n_w $lmin clk_b clk avss 0]] \
           [list [list $pfet $ck2p_w $lmin clk_i clk_b avdd 0] [list $nfet $ck2n_w $lmin clk_i clk_b avss 0]]]]
 set latch_nets {la_n la_p ts dp dn xp xn setp setn outn outp pa pb clk_i clk_b clk}
-set latch_x [expr {$xitail + 3.5}]
-set latch_yn [expr {$yla_n - 0.6 - 0.35 - [lindex [lindex [devcell $nfet [list w $in_w l $in_l nf 1 viagb 100]] 1] 3]}]
+set latch_x [expr {max($xitail, $kx2) + 3.5}]
+set latch_yn [expr {$yla_n - 0.6 - 0.35 - [tallest $latch_columns 1]}]
 set ytop [expr {$yla_n + 0.8 * ([llength $latch_nets] + 1)}]
-set latch_yp [expr {$ytop + 0.6 + 0.35 - [lindex [lindex [devcell $pfet [list w $ck2p_w l $lmin nf 1 viagt 100]] 1] 1]}]
+set latch_yp [expr {$ytop + 0.6 + 0.35 + [tallest $latch_columns 0]}]
 set latch_end [columns $latch_x $latch_yp $latch_yn 1.4 $latch_columns]
 lappend pins [list la_n $ia_last $yla_n] [list la_p $ib_last $yla_p]
 # la_n and la_p keep a free track between them and another above them
@@ -561,14 +579,15 @@ hwire $yla_p [lindex [dict get $spans la_p] 1] [lindex [dict get $spans la_n] 1]
 # SUPPLIES
 # avdd: the loads' track, the switches' pfets and a latch rail above its pfets. avss: one rail
 # under everything, reached by the rings of the switch and latch rows and of both tails.
-set ylvdd [expr {$latch_yp + [lindex [lindex [devcell $pfet [list w $ck2p_w l $lmin nf 1 viagt 100]] 1] 3] + 1.0}]
+set ylvdd [expr {$latch_yp + [tallest $latch_columns 0] + 1.0}]
 tracks [list avdd $yvdd] -1e9 [expr {$latch_x - 1}]
 tracks [list avdd $ylvdd] [expr {$latch_x - 1}] 1e9
 hwire $yvdd $sw_x [expr {$latch_x - 1.5}]
 rect m3 [expr {$latch_x - 1.7}] $yvdd [expr {$latch_x - 1.3}] $ylvdd
 hwire $ylvdd [expr {$latch_x - 1.5}] $latch_end
 lappend pins [list avss [expr {[dict get $mt left] + 0.6}] [expr {$ty1 + 0.265}]] [list avss [expr {[dict get $it left] + 0.6}] [expr {$iy1 + 0.265}]]
-set yvss [expr {min($ry1, $latch_yn - 4.0) - 1.0}]
+select top cell
+set yvss [expr {[magic::i2u [lindex [box values] 1]] - 1.0}]
 tracks [list avss $yvss]
 hwire $yvss $sw_x $latch_end
 
@@ -588,7 +607,8 @@ text pa_p [expr {$xrise_p + 0.5}] $ypa_p m3
 text pa_n [expr {$xrise_n + 0.5}] $ypa_n m3
 
 # OUTPUT
-clashes
+# Two nets' m2 drops that overlap would short, so a clash stops the build before any GDS is written.
+if {[clashes]} { puts stderr "m2 drops of different nets overlap"; exit 1 }
 select top cell
 puts "cell box (um): [lmap v [box values] {magic::i2u $v}]"
 file mkdir build/layout
