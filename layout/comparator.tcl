@@ -1,7 +1,8 @@
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 
 # DEVICE SIZES (um)
-# Widths are per device, as in the schematics. The pair rows split each device into 2-finger units.
+# Widths are per device, as in the schematics. The ABBA rows split each device into 2-finger units
+# and need fingers of at least 1 um (W/nf).
 set pair_w 36;   set pair_l 3;    set pair_nf 8      ;# preamplifier pair M1/M2, ABBA over two rows, nf a multiple of 8
 set ptail_w 24;  set ptail_l 1;   set ptail_nf 6     ;# preamplifier tail Mt
 set bias_w 4;    set bias_l 1                        ;# bias diode Mb
@@ -84,6 +85,7 @@ proc place {kind x y params} {
 # Drains of letter up rise on m3 to a bridge above the row, the other letter's fall to one below.
 # The top gate track takes the gates of letter top, the bottom track the other letter's.
 proc ccrow {kind x y wf l pattern up top} {
+    if {$wf < 1.0} { puts stderr "ABBA row with $wf um fingers: the drain and tail vias need 1 um"; exit 1 }
     set units [string length $pattern]
     set nf [expr {2 * $units + 2}]
     set pitch [expr {$l + 0.29}]

@@ -92,3 +92,48 @@ them and come from the schematic unless said otherwise.
   one code off at the ends at ss_hot, ss_cold and ff_cold, at its 1 LSB limit (see the first note).
 - Still open: the gate-bootstrapped switch that the specification leaves for later allows a smaller
   device; half-size dummy switches would also cut the injection.
+
+## Pair outputs with unequal wiring in the layout
+
+- Seen: the first extraction of layout/comparator.tcl (`signoff extract signoff/comparator.toml
+  comparator`, coupling capacitors of build/extracted/comparator.spice summed per net) gave pa_n
+  28.2 fF and pa_p 22.6 fF.
+- Cause: both pair rows sent A's drains (pa_n) up and B's (pa_p) down. B's two bridges met between
+  the rows as one wire, while A needed a bridge above row a, one below row b and a vertical joining
+  them at the end of the rows.
+- Fix: in both rows the middle units' drains rise and the end units' drains fall, so each output has
+  one bridge over middle units and one over end units, joined by an m4 riser at the centre. pa_p
+  24.4 fF and pa_n 24.3 fF.
+
+## nbias open between the bias diode and the tails
+
+- Seen: LVS split nbias, and the gates of both tail devices formed nets of their own.
+- Cause: the m1 strap from Mb stopped at the first diffusion of each tail, 0.165 um short of the
+  first gate contact.
+- Fix: the strap runs to the centre of each tail, over the tail's own gate contact strap.
+
+## Isolation stage outputs unequal and coupled
+
+- Seen: la_p 13.3 fF against la_n 11.4 fF, with 4.4 fF between the two.
+- Cause: la_p came round the left end of the isolation row and back over it, and the two tracks ran
+  0.8 um apart for 40 um to the latch.
+- Fix: la_p leaves on its bridge under the row with an m4 hop at the right end, and a free track is
+  kept on each side of la_p. la_p 10.8 fF, la_n 10.0 fF, 2.9 fF between them. Most of the remaining
+  0.8 fF is la_p's coupling to the ts and dp tracks above it in the latch channel.
+
+## Unused gate contacts under the minimum metal area
+
+- Seen: Magic's full rules flagged met1.6 on the gate contacts of the 0.35 um pfets.
+- Cause: the kit's generator draws a contact at both gate ends, and the one left unconnected holds
+  only 0.31 x 0.23 um of m1.
+- Fix: the script widens the m1 of the unused contact to 0.4 um.
+
+## Noise row on the extracted comparator
+
+- Seen: `signoff sim signoff/comparator.toml noise --corner tt` stops with "unknown subckt ...
+  strongarm_latch".
+- Cause: the bench instantiates strongarm_latch on its own, which the comparator configuration does
+  not provide, and it then reads device parameters of the schematic (@m.xdut.xpreamp...), which
+  extraction renumbers.
+- Still open: the bench is to probe ports and labelled nets only. comparator:spec:noise stands in
+  signoff/pending until then.
