@@ -1,5 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
-
 # DEVICE SIZES (um)
 # Widths are per device, as in the schematics. The ABBA rows split each device into 2-finger units
 # and need fingers of at least 1 um (W/nf).
