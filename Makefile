@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cdac sample_switch track_timing preamp isolation_stage strongarm_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated control unit signoff test sine datasheet clean
+.PHONY: all netlists generated control unit signoff test sine offset_mismatch datasheet clean
 all: generated netlists control
 
 # NETLISTS
@@ -58,6 +58,11 @@ test: unit signoff
 sine: all
 	signoff sim signoff/hokan.toml sine --corner tt
 	@echo "codes:"; tr '\n' ' ' < build/signoff/hokan.sim.sine/spec/sine/tt/sine_codes.txt; echo
+
+# COMPARATOR OFFSET
+# The offset bench at tt over 100 mismatch samples, beyond the 20 that the row holds.
+offset_mismatch: all
+	signoff sim signoff/hokan.toml offset --corner tt --samples 100 --out build/signoff/offset_mismatch
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Comparator noise, gain and headroom
+Comparator noise and settling at the latch input
 .include netlist/wires.spice
 .include netlist/comparator.spice
 
@@ -37,53 +37,51 @@ xdut topp topn sh sh_b cn cn_b clk ibias outp outn avdd 0 comparator
 .nodeset v(outp)=0 v(outn)={vdd}
 
 * LATCH AT EVALUATION
-* A second latch on its own supply, with both inputs at the latch common mode, is
-* clocked once so that its input pair gm can be read as evaluation starts.
-vevald evald 0 {vdd}
+* The core is probed only at its ports and labelled nets (pa_p, pa_n, la_p, la_n), so this
+* deck runs on the drawn comparator. The latch term needs the input pair's gm while it
+* integrates, which a drawn core does not expose: it comes from this schematic copy of the
+* latch, on its own supply, with both inputs at the core's latch common mode.
+vevald evald_s 0 {vdd}
+revald evald_s evald 1
 vevalclk evalclk_s 0 pulse(0 {vdd} 1n 100p 100p 5n 10n)
 revalclk evalclk_s evalclk 50
-eevalp evalp 0 xdut.la_p 0 1
-eevaln evaln 0 xdut.la_p 0 1
+vevalp evalp_s 0 {0.9 + 0}
+revalp evalp_s evalp 50
+vevaln evaln_s 0 {0.9 + 0}
+revaln evaln_s evaln 50
 xeval evalclk evalp evaln evaloutp evaloutn evald 0 strongarm_latch
 
 .control
 op
-
-* HEADROOM
 let latch_cm = (v(xdut.la_p) + v(xdut.la_n)) / 2
-let supply_ua = -i(vavdd) * 1e6
-let margin_preamp_diode = (@m.xdut.xpreamp.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpreamp.xmb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin_preamp_tail = (@m.xdut.xpreamp.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpreamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin_preamp_m1 = (@m.xdut.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-let margin_preamp_m2 = (@m.xdut.xpreamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpreamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-let margin_isolation_tail = (@m.xdut.xisolation.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xisolation.xmt.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin_isolation_m1 = (@m.xdut.xisolation.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xisolation.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin_isolation_m2 = (@m.xdut.xisolation.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xisolation.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let sat_margin_mv = margin_preamp_diode
-foreach margin margin_preamp_tail margin_preamp_m1 margin_preamp_m2 margin_isolation_tail margin_isolation_m1 margin_isolation_m2
-  if $margin < sat_margin_mv
-    let sat_margin_mv = $margin
-  end
-end
-print latch_cm supply_ua sat_margin_mv
-print margin_preamp_diode margin_preamp_tail margin_preamp_m1 margin_preamp_m2
-print margin_isolation_tail margin_isolation_m1 margin_isolation_m2
+set latch_cm_value = "$&latch_cm"
+print latch_cm
 
 * LATCH NOISE ESTIMATE
-* Thermal noise of both input devices at their peak gm, averaged over a 100 ps
-* integration (noise bandwidth 5 GHz), at 358 K for every corner. The delay bench
-* resolves in 0.3 to 0.5 ns, so 100 ps is a short, pessimistic integration time.
-save xdut.la_p xdut.la_n @m.xeval.xmin1.msky130_fd_pr__nfet_01v8[gm]
-tran 2p 2n
-let latch_gm = vecmax(@m.xeval.xmin1.msky130_fd_pr__nfet_01v8[gm])
-let latch_noise_mv = sqrt(2 * 4 * 1.380649e-23 * 358.15 / latch_gm / (2 * 100e-12)) * 1000
+* Thermal noise of both input devices at their mean gm over the integration window, which runs
+* from the tail gate crossing half supply to the regeneration nodes falling by 0.4 V (the
+* cross-coupled PMOS turning on). Taken at 358 K for every corner.
+alter @vevalp[dc] = $latch_cm_value
+alter @vevaln[dc] = $latch_cm_value
+save xeval.clk_i xeval.xp xeval.xn evald @m.xeval.xmin1.msky130_fd_pr__nfet_01v8[gm]
+tran 1p 2n
+let regen = (v(xeval.xp) + v(xeval.xn)) / 2 - v(evald) + 0.4
+let tail_gate = v(xeval.clk_i) - v(evald) / 2
+meas tran window_start when tail_gate=0 rise=1
+meas tran window_stop when regen=0 fall=1
+meas tran latch_gm avg @m.xeval.xmin1.msky130_fd_pr__nfet_01v8[gm] from=window_start to=window_stop
+let integration_ps = (window_stop - window_start) * 1e12
+let latch_noise_mv = sqrt(2 * 4 * 1.380649e-23 * 358.15 / latch_gm / (2 * integration_ps * 1e-12)) * 1000
 set latch_noise_value = "$&latch_noise_mv"
-print latch_gm latch_noise_mv
+print latch_gm integration_ps latch_noise_mv
 
 * GAIN AND BANDWIDTH
+save all
 ac dec 20 1k 10g
 let gain_curve = vm(xdut.la_p, xdut.la_n)
 meas ac gain find gain_curve at=1k
+let preamp_curve = vm(xdut.pa_p, xdut.pa_n)
+meas ac preamp_gain find preamp_curve at=1k
 let gain_normal = gain_curve / gain
 meas ac bandwidth when gain_normal=0.7071 fall=1
 let tau_ns = 1e9 / (2 * pi * bandwidth)
@@ -96,7 +94,8 @@ save all
 noise v(xdut.la_p, xdut.la_n) vinp dec 20 1k 10g
 setplot noise2
 let chain_mv = onoise_total / $gain_value * 1000
-let noise_mv = sqrt(chain_mv^2 + ($latch_noise_value / $gain_value)^2)
-print chain_mv noise_mv
+let latch_term_mv = $latch_noise_value / $gain_value
+let noise_mv = sqrt(chain_mv^2 + latch_term_mv^2)
+print chain_mv latch_term_mv noise_mv
 .endc
 .end

@@ -13,11 +13,11 @@ C {devices/opin.sym} 40 -360 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} 40 -320 0 0 {name=p5 lab=nbias}
 C {devices/iopin.sym} 40 -280 0 0 {name=p6 lab=avdd}
 C {devices/iopin.sym} 40 -240 0 0 {name=p7 lab=avss}
-C {sky130_fd_pr/res_high_po.sym} 320 -460 0 0 {name=R1 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -460 0 0 {name=R1 W=0.69 L=54.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -490 2 1 {name=l1 lab=avdd}
 C {devices/lab_pin.sym} 320 -430 2 1 {name=l2 lab=outn}
 C {devices/lab_pin.sym} 300 -460 0 0 {name=l3 lab=avss}
-C {sky130_fd_pr/res_high_po.sym} 520 -460 0 0 {name=R2 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -460 0 0 {name=R2 W=0.69 L=54.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 -490 2 1 {name=l4 lab=avdd}
 C {devices/lab_pin.sym} 520 -430 2 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 500 -460 0 0 {name=l6 lab=avss}

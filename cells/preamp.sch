@@ -51,21 +51,21 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l22 lab=sh_b}
 C {devices/lab_pin.sym} 420 -270 2 1 {name=l23 lab=gn}
 C {devices/lab_pin.sym} 420 -300 2 1 {name=l24 lab=avdd}
 T {short, small: carries no signal} 120 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -600 0 0 {name=R1 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -600 0 0 {name=R1 W=1.41 L=56.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -630 2 1 {name=l25 lab=avdd}
 C {devices/lab_pin.sym} 720 -570 2 1 {name=l26 lab=outn}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l27 lab=avss}
-C {sky130_fd_pr/res_high_po.sym} 920 -600 0 0 {name=R2 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 -600 0 0 {name=R2 W=1.41 L=56.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 -630 2 1 {name=l28 lab=avdd}
 C {devices/lab_pin.sym} 920 -570 2 1 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 900 -600 0 0 {name=l30 lab=avss}
 T {13 k, 0.37 V drop} 960 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M1 L=3 W=36 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M1 L=2.25 W=48 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 2 1 {name=l31 lab=outn}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l32 lab=gp}
 C {devices/lab_pin.sym} 720 -370 2 1 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 720 -400 2 1 {name=l34 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M2 L=3 W=36 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M2 L=2.25 W=48 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 2 1 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=gn}
 C {devices/lab_pin.sym} 920 -370 2 1 {name=l37 lab=tail}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 980 -250 0 0 {name=l44 lab=nbias}
 C {devices/lab_pin.sym} 1020 -220 2 1 {name=l45 lab=avss}
 C {devices/lab_pin.sym} 1020 -250 2 1 {name=l46 lab=avss}
 T {diode, takes the 10 uA} 1040 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -250 0 0 {name=Rb W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -250 0 0 {name=Rb W=0.69 L=2.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -280 2 1 {name=l47 lab=ibias}
 C {devices/lab_pin.sym} 1200 -220 2 1 {name=l48 lab=nbias}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l49 lab=avss}
