@@ -22,7 +22,8 @@ C {devices/lab_pin.sym} 520 -490 2 1 {name=l4 lab=avdd}
 C {devices/lab_pin.sym} 520 -430 2 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 500 -460 0 0 {name=l6 lab=avss}
 T {25.8 k, sets latch common mode
-from this stage's own tail} 560 -480 0 0 0.2 0.2 {}
+from this stage's own tail; 0.69 um wide
+keeps the latch input node light} 560 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M1 L=0.75 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 2 1 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l8 lab=inp}

@@ -59,7 +59,7 @@ C {sky130_fd_pr/res_high_po.sym} 920 -600 0 0 {name=R2 W=1.41 L=56.9 model=res_h
 C {devices/lab_pin.sym} 920 -630 2 1 {name=l28 lab=avdd}
 C {devices/lab_pin.sym} 920 -570 2 1 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 900 -600 0 0 {name=l30 lab=avss}
-T {13 k, 0.37 V drop} 960 -620 0 0 0.2 0.2 {}
+T {13 k, 0.37 V drop; 1.41 um wide for matching} 960 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M1 L=2.25 W=48 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 2 1 {name=l31 lab=outn}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l32 lab=gp}
@@ -70,7 +70,8 @@ C {devices/lab_pin.sym} 920 -430 2 1 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=gn}
 C {devices/lab_pin.sym} 920 -370 2 1 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 920 -400 2 1 {name=l38 lab=avss}
-T {108 um2 each for offset; long L keeps the drains light} 960 -420 0 0 0.2 0.2 {}
+T {108 um2 each for offset; a wider pair
+gains more but misses tau at ss_hot} 960 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=Mt L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -280 2 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l40 lab=nbias}

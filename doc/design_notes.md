@@ -92,3 +92,101 @@ them and come from the schematic unless said otherwise.
   one code off at the ends at ss_hot, ss_cold and ff_cold, at its 1 LSB limit (see the first note).
 - Still open: the gate-bootstrapped switch that the specification leaves for later allows a smaller
   device; half-size dummy switches would also cut the injection.
+
+## Offset bench reading every threshold out of range
+
+- Seen: the first bisection deck for the converter-input offset put 8 of 20 samples beyond +8 mV and
+  the other 12 between -2 and -8 mV, while a plain sweep of one sample at -8, -4, 0, +4 and +8 mV
+  placed its threshold between 0 and +4 mV.
+- Cause: in the ngspice control language `>` and `<` inside `let` redirect output to a file, so the
+  decision test wrote a file named `supply` and returned a meaningless number.
+- Fix: the deck compares with `gt` and `lt`. The same sweep confirmed that a sample keeps its
+  mismatch across `alterparam` and `reset` (identical preamplifier output at vd = 0 before and after
+  two resets).
+
+## Comparator offset at the converter input over its row
+
+The `offset` bench now samples the input through both sampling switches, track timing and both DAC
+sides in their tracking state, and bisects on the first decision (nine steps over +-8 mV, 0.031 mV
+bracket, midpoint printed). A short first hold brings the floating gates to the plates' common mode
+before the measured sample. One run takes about 14 s.
+
+- Seen: 1.405 mV sigma over the 20 samples at tt (`signoff sim signoff/hokan.toml offset --corner tt`),
+  against 1.4 mV, on the design that read 1.31 mV at the gates. The per-sample values of the two decks
+  do not correlate, because the larger deck draws its random numbers in another order, so the ratio
+  is not the capacitive factor of about 1.2.
+- Cause: split by block with a local `mc_mm_switch=0` in every subcircuit but one (copies of the
+  sample decks outside the project). Over the first 10 samples, with the loads already at standard
+  widths: preamplifier 1.01 mV rms, isolation stage 1.00 mV, latch 0.43 mV, switches, timing and DAC
+  0.09 mV. Sample 6 alone reads -4.6 mV: its isolation pair has a threshold difference of -11.2 mV
+  (3 um2 devices), divided by a preamplifier gain of 4.9, and its input pair -1.62 mV.
+- The settling time constant limits every fix. At ss_hot the gates alone take 0.51 ns through the
+  connection switches, and the preamplifier output pole grows with the drain width of the pair and
+  the gate area of the isolation pair.
+
+Attempts, each at tt over the row's 20 samples, with tau from `signoff sim signoff/hokan.toml noise
+--corner ss_hot`:
+
+| Attempt | Sigma | tau at ss_hot | Kept |
+|---|---|---|---|
+| preamplifier loads W=1.41 L=56.9 um, isolation loads W=1.41 L=113.3 um (same values, standard width) | 1.370 mV | 1.08 ns | loads of the preamplifier only |
+| isolation loads W=0.69 L=54.85 um instead | 1.373 mV | 0.905 ns | yes |
+| latch input pair 8/0.3 um | 1.366 mV | 0.987 ns | no, 0.08 ns for 0.007 mV |
+| isolation pair 4/1.5 um | not run | 1.12 ns, gain to the latch 22.5 down to 16.7 | no |
+| isolation pair 6/1.1 um | not run | 1.235 ns | no |
+| input pair 72/1.5 um, preamplifier gain 4.9 up to 7.1 | not run | 1.32 ns | no |
+| input pair 48/2.25 um (108 um2 as before), preamplifier gain 6.0 at tt | 1.240 mV | 1.091 ns | yes |
+
+- Fix: input pair 48/2.25 um (nf 8), preamplifier loads 1.41 um wide, isolation loads 0.69 um wide,
+  and the bias resistor Rb at W=0.69 L=2.44 um (same 1.65 kohm), so every resistor has a width that
+  Magic's res_high_po generator draws. Over the 20 samples the shares are now preamplifier 0.94 mV,
+  isolation stage 0.77 mV, latch 0.35 mV and the sampling network 0.08 mV rms. Sample 6 reads
+  -4.14 mV and sets most of the sigma.
+
+Final figures on the schematic, from `signoff sim signoff/hokan.toml noise headroom offset kickback
+--corner CORNER --samples 0` and, for the sigma, `signoff sim signoff/hokan.toml offset --corner tt`:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset sigma, 20 samples (mV) | 1.240 | | | |
+| nominal offset (mV) | +0.016 | +0.016 | +0.016 | -0.016 |
+| noise, .noise estimate (mV) | 0.211 | 0.229 | 0.147 | 0.173 |
+| latch term of the noise, schematic copy (mV) | 0.026 | 0.022 | 0.014 | 0.028 |
+| tau of preamplifier and isolation stage (ns) | 0.821 | 1.091 | 1.001 | 0.600 |
+| gain to the latch input | 27.4 | 28.8 | 42.9 | 27.6 |
+| kickback on a top plate (mV) | 0.086 | 0.041 | 0.051 | 0.165 |
+| headroom, least Vds - Vdsat (mV) | 182 | 161 | 158 | 200 |
+| latch input common mode (V) | 1.406 | 1.172 | 1.202 | 1.646 |
+| latch decision, 0.2 mV input (ns) | 0.57 | 0.86 | 0.90 | 0.41 |
+
+The nominal offset sits inside the 0.031 mV bracket at every corner, so the corners do not move the
+mean. At the crossing ff, 85 C, 1.62 V with low passives (`--corner ff_cold --at temp=85 --at
+vdd=1.62`) the nominal offset is -0.016 mV, noise 0.289 mV, tau 0.70 ns and headroom 202 mV.
+
+## Preamplifier power above its line
+
+- Seen: the preamplifier draws 57.8 uA (104 uW) at tt (`headroom` bench, `preamp_uw`) against the
+  plan's 72 uW. The comparator draws 93.6 uA at tt with the latch clocked at 50 MHz.
+- Attempts, each with the load raised to keep the 0.37 V drop, tau from `noise` at ss_hot:
+  - tail at 4 times the diode (40 uA, 72 uW) with the 36/3 um pair and 18.8 kohm loads
+    (W=1.41 L=82.2 um): preamplifier gain 5.39, tau 1.14 ns, at its limit;
+  - the same with the 48/2.25 um pair: tau 1.38 ns;
+  - tail at 5 times the diode (48.3 uA, 87 uW) with the 48/2.25 um pair and 15.7 kohm loads
+    (W=1.41 L=68.6 um): tau 1.23 ns.
+- Cost: any cut in the preamplifier current misses the 1.15 ns settling time constant at ss_hot, or
+  gives back the offset margin of the wider pair. The current stays at 6 times the diode, 32 uW over
+  the line, and the converter total stays well inside 400 uW.
+
+## Noise and headroom on the drawn comparator
+
+- Seen: the `noise` bench read device parameters inside the comparator, which an extracted netlist
+  renumbers, and took the latch gm at its peak.
+- Fix: `noise` probes only the labelled nets pa_p, pa_n, la_p and la_n of the core (gain, time
+  constant and .noise at the latch input). The latch term comes from a schematic copy of
+  strongarm_latch with both inputs at the core's latch common mode. Its gm is the mean over the
+  integration window, from the tail gate crossing half supply to the regeneration nodes falling by
+  0.4 V (31 to 100 ps over the corners), and the deck prints that term on its own (`latch_term_mv`).
+  The chain term is the part that runs on the drawn core.
+- The saturation margins, latch input common mode, block currents and latch decision time are in
+  `benches/headroom.sp`, which instantiates preamp, isolation_stage and strongarm_latch from their
+  schematic netlists, so it stays on the schematic when the comparator is extracted.
