@@ -90,7 +90,6 @@ set gain_value = "$&gain"
 
 * NOISE
 * Integrated from 1 kHz, the lowest bin of a 4096-point record at 5 MS/s.
-save all
 noise v(xdut.la_p, xdut.la_n) vinp dec 20 1k 10g
 setplot noise2
 let chain_mv = onoise_total / $gain_value * 1000

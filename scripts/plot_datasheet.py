@@ -54,8 +54,8 @@ def offsets(run, out):
     sigma = float(np.std(values, ddof=1))
 
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    ax.hist(values, bins=np.arange(-4.1, 4.2, 0.4), edgecolor="black", lw=0.5)
-    save(fig, ax, "input-referred offset (mV)", "samples",
+    ax.hist(values, bins=np.arange(-6.2, 6.3, 0.4), edgecolor="black", lw=0.5)
+    save(fig, ax, "offset at the converter input (mV)", "samples",
          f"comparator offset, {len(values)} mismatch samples at tt, schematic: sigma {sigma:.2f} mV",
          out / "offset_tt.png")
 
