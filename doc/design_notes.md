@@ -164,6 +164,10 @@ is 1.21 mV, between -4.14 and +2.80 mV. The nominal offset sits inside the 0.031
 mean. At the crossing ff, 85 C, 1.62 V with low passives (`--corner ff_cold --at temp=85 --at
 vdd=1.62`) the nominal offset is -0.016 mV, noise 0.289 mV, tau 0.70 ns and headroom 202 mV.
 
+The converter benches did not move with the new pair: `dc` still reads 0 LSB at tt and 1 LSB at the
+other three corners, `track_order` 172 ps at ff_cold and 1378 ps at ss_hot, `sine` at tt 7.96 bit
+(SFDR 57.1 dBc) and `power` at tt 273.8 uW (`signoff sim signoff/hokan.toml BENCH --corner CORNER`).
+
 ## Preamplifier power above its line
 
 - Seen: the preamplifier draws 57.8 uA (104 uW) at tt (`headroom` bench, `preamp_uw`) against the
