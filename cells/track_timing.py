@@ -31,18 +31,16 @@ inv("in2", "trk_in_b", "trk_in_buf", 0.5, 1)
 # TRACK
 nor("trk", "trk_in_b", "cn_sense", "trk_pre", 2, 4, note="track only once cn is low")
 inv("trk1", "trk_pre", "trk_pre_b", 2, 2 * 2, note="predriver, fanout 4")
-inv("trk", "trk_pre_b", "trk", 6, 8, note="trk falls in under 100 ps into 0.2 pF")
-tg("trkm", "trk_pre", "trk_pre_d", 1, 1, note="matches the predriver delay")
-inv("trk_b", "trk_pre_d", "trk_b", 4, 12, note="trk_b rises as fast into 0.2 pF")
+inv("trk", "trk_pre_b", "trk", 4, 8, note="weak pull-down: a 150 ps fall leaves less channel charge on the plate")
+inv("trk_b", "trk_pre", "trk_b", 4, 12, note="one stage ahead of trk, so the PMOS opens first")
 
 # SHORT
-inv("sh1", "trk_b", "sh_d1", 0.42, 0.84, 0.27, note="long L sets the trk to sh gap")
-inv("sh2", "sh_d1", "sh_d2", 0.42, 0.84, 0.27)
-inv("sh3", "sh_d2", "sh_d3", 0.42, 0.84, 0.27)
-inv("sh4", "sh_d3", "sh_d4", 1, 2)
-inv("sh", "sh_d4", "sh", 2, 4, note="drives the short switch")
-tg("shm", "sh_d3", "sh_d3m", 1, 1, note="matches the sh delay")
-inv("sh_b", "sh_d3m", "sh_b", 2, 4)
+inv("sh1", "trk", "sh_d1", 0.42, 0.84, 0.3, note="starts from trk, the later edge. Long L sets the trk to sh gap")
+inv("sh2", "sh_d1", "sh_d2", 0.42, 0.84, 0.3)
+inv("sh3", "sh_d2", "sh_d3", 1, 2)
+inv("sh", "sh_d3", "sh", 2, 4, note="drives the short switch")
+tg("shm", "sh_d2", "sh_d2m", 1, 1, note="matches the sh delay")
+inv("sh_b", "sh_d2m", "sh_b", 2, 4)
 
 # CONNECT
 inv("shs1", "sh", "sh_s1", 0.42, 0.84, 0.22, note="long L sets the sh to cn gap")

@@ -92,3 +92,53 @@ them and come from the schematic unless said otherwise.
   one code off at the ends at ss_hot, ss_cold and ff_cold, at its 1 LSB limit (see the first note).
 - Still open: the gate-bootstrapped switch that the specification leaves for later allows a smaller
   device; half-size dummy switches would also cut the injection.
+
+## Full scale following the MIM corner
+
+- Seen: the `residue` bench, built for this, put the full scale of the first design (native NMOS
+  40/0.5 um, PMOS lvt 28/0.35 um) at +0.48% at ss_hot, +0.88% at ss_cold and -0.61% at ff_cold against
+  tt, where the row `full_scale` allows +-0.35%. The charge on each top plate that does not scale with
+  the MIM, read from the gain of the residues with Vr known, came to 3.08% of C_T at tt (95 fF). The
+  plan's gain budget is 1.5%.
+- Cause: the top plates are compared at equal voltages, so only the charge held at the sampling
+  instant sets the gain. Junctions and wires on the plate count, and so does the channel charge that
+  the switch leaves behind, whose slope against the input was about 1.8% of C_T. With a single trk
+  edge the NMOS is the last to open at low inputs and the PMOS at high ones, so the injection swings
+  from electrons to holes across the range. The PMOS was the costlier device: in copies of the bench
+  with the gates driven from sources (100 ps edges, tt), each um of PMOS added 0.058% of C_T and each
+  um of NMOS 0.025%, while at 1.2 V at ss_hot the NMOS carried twice the conductance per um.
+- Attempt 1: half-size antiphase dummies (native 20/0.5 um on trk_b, lvt 14/0.35 um on trk, drain and
+  source on the plate). The gain at tt rose by 1.15% and ff_cold read -1.95%. A dummy that turns on
+  after the switch opens holds a charge set by the plate voltage at the decision, which is the same on
+  both sides, so it cancels nothing. The part of its channel that forms while the switch still conducts
+  is drawn from the input and adds to the load, as do its junctions. Dropped.
+- Attempt 2: slower gate edges alone (0.6 pF added on trk and trk_b in a copy of the bench). The load
+  fell from 3.1% to 2.7%, with ss_cold still at +0.7%. Slower edges cost track_sequence, and at the
+  slow corners they cut the injection further, which moves full scale the same way as the larger C_T.
+- Attempt 3: sequencing and sizing with the gates driven from sources. Opening the PMOS 0.2 to 0.3 ns
+  before the NMOS, so that its charge drains through the NMOS, took off 0.4 to 0.8%. A nearly native
+  switch (NMOS 55 um, PMOS 1 um) read 1.8% with 100 ps edges and 1.4% with 300 ps edges.
+- Fix: native NMOS 50/0.5 um (five 10 um fingers) carries the range, and the PMOS shrinks to
+  3/0.35 um. In `track_timing`, trk_b is driven from trk_pre one stage ahead of trk (the matching
+  transmission gate is gone), the trk pull-down is 4 um (146 ps fall at tt), and the short chain starts
+  from trk with two 0.3 um stages. The load is 1.70% of C_T at tt. Of that, the top-plate wires are
+  0.33% and the NMOS drain junction 0.23% (from runs with each removed), and most of the rest is NMOS
+  channel charge. Vr was set again from the tt gain (0.98677 at Vr = 0.6184 V) to 0.6102 V: vrefp
+  1.2051 V, vrefn 0.5949 V.
+- Numerics: at the default reltol the gain scattered by 0.1 to 0.2% between near-identical netlists.
+  The bench runs at reltol=1e-4, and 1e-5 moves the gain by less than 0.005%.
+
+| Corner | Transition 5\|6 | Transition 249\|250 | Full scale | dc, eight inputs | Ron max | Ron spread | End of tracking to gates connected | Least gap |
+|---|---|---|---|---|---|---|---|---|
+| tt | +0.001 LSB | -0.001 LSB | 0 | exact | 59.5 ohm | 18.9 ohm | 1023 ps | 250 ps |
+| ss_hot | -0.269 LSB | +0.269 LSB | +0.22% | exact | 95.5 ohm | 37.5 ohm | 1419 ps | 358 ps |
+| ss_cold | -0.357 LSB | +0.357 LSB | +0.29% | exact | 70.5 ohm | 35.5 ohm | 1419 ps | 382 ps |
+| ff_cold | +0.274 LSB | -0.274 LSB | -0.22% | exact | 35.4 ohm | 9.0 ohm | 753 ps | 169 ps |
+
+  Every figure is from the schematic, by `signoff sim signoff/hokan.toml BENCH --corner CORNER` with
+  the benches `residue`, `dc`, `switch` and `track_order`. The midscale transition reads 0 at every
+  corner. Kickback stays at 0.14 mV or below (ff_cold). The sine at tt reads 7.93 bit (SNDR 49.5 dB,
+  SFDR 58.2 dBc), against 7.96 bit before (`signoff sim signoff/hokan.toml sine --corner tt`).
+- Still open: ss_cold has 0.06% of margin (0.07 LSB at the ends). Most of what is left is the NMOS
+  channel charge, which a gate-bootstrapped switch would hold constant. The crossings outside CI have
+  not been run with this switch.
