@@ -23,10 +23,10 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l_mn_D sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_mn_G sig_type=std_logic lab=trk}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l_mn_S sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l_mn_B sig_type=std_logic lab=avss}
-T {native, carries the whole range: Ron 96 ohm at 1.2 V at ss_hot. 10 um fingers match a kit bin} -20 50 0 0 0.2 0.2 {}
+T {native, carries the whole range: Ron 97 ohm at 1.2 V at ss_hot. 10 um fingers match a kit bin} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP
 L=0.35
-W=3
+W=1
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -36,4 +36,4 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l_mp_D sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l_mp_G sig_type=std_logic lab=trk_b}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l_mp_S sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l_mp_B sig_type=std_logic lab=avdd}
-T {kept small: per unit of conductance at 1.2 V it moves full scale four times as much as the NMOS. 3 um is a kit bin} 180 50 0 0 0.2 0.2 {}
+T {kept small: per unit of conductance at 1.2 V it moves full scale four times as much as the NMOS. 1 um is a kit bin} 180 50 0 0 0.2 0.2 {}

@@ -118,27 +118,40 @@ them and come from the schematic unless said otherwise.
 - Attempt 3: sequencing and sizing with the gates driven from sources. Opening the PMOS 0.2 to 0.3 ns
   before the NMOS, so that its charge drains through the NMOS, took off 0.4 to 0.8%. A nearly native
   switch (NMOS 55 um, PMOS 1 um) read 1.8% with 100 ps edges and 1.4% with 300 ps edges.
-- Fix: native NMOS 50/0.5 um (five 10 um fingers) carries the range, and the PMOS shrinks to
-  3/0.35 um. In `track_timing`, trk_b is driven from trk_pre one stage ahead of trk (the matching
-  transmission gate is gone), the trk pull-down is 4 um (146 ps fall at tt), and the short chain starts
-  from trk with two 0.3 um stages. The load is 1.70% of C_T at tt. Of that, the top-plate wires are
-  0.33% and the NMOS drain junction 0.23% (from runs with each removed), and most of the rest is NMOS
-  channel charge. Vr was set again from the tt gain (0.98677 at Vr = 0.6184 V) to 0.6102 V: vrefp
-  1.2051 V, vrefn 0.5949 V.
+- Attempt 4: native NMOS 50/0.5 um and PMOS 3/0.35 um, trk_b one stage ahead of trk, trk pull-down
+  4 um (146 ps fall at tt). The load fell to 1.70% of C_T at tt, and full scale read +0.22% at ss_hot,
+  +0.29% at ss_cold and -0.22% at ff_cold, but -0.40% at the crossing ff, 85 C, 1.62 V with low
+  passives. Removing parts one at a time at tt put the top-plate wires at 0.33% and the NMOS drain
+  junction at 0.23%. Most of the rest was NMOS channel charge, which fell further with a slower trk
+  edge, but the 4 um driver already used most of the 1500 ps from the end of tracking to the gates
+  connected.
+- Fix: native NMOS 50/0.5 um (five 10 um fingers) carries the range, and the PMOS is 1/0.35 um. In
+  `track_timing`, a NAND of trk_in and the connect sense drives trk_b straight from the track signal,
+  and trk follows one stage later through a 2.5 um pull-down (232 ps fall at tt). The two stages saved
+  in front of trk pay for the slower edge. The short chain starts from trk with two 0.31 um stages,
+  and the sense chain ahead of the connect NOR uses 0.2 um. The load is 1.50% of C_T at tt. Vr was set
+  again from the tt gain to 0.6090 V: vrefp 1.2045 V, vrefn 0.5955 V.
 - Numerics: at the default reltol the gain scattered by 0.1 to 0.2% between near-identical netlists.
-  The bench runs at reltol=1e-4, and 1e-5 moves the gain by less than 0.005%.
+  The bench runs at reltol=1e-4, and 1e-5 moves the gain by less than 0.005%. Attempts 1 to 3 ran at
+  the default, so their figures hold to about 0.2%.
 
 | Corner | Transition 5\|6 | Transition 249\|250 | Full scale | dc, eight inputs | Ron max | Ron spread | End of tracking to gates connected | Least gap |
 |---|---|---|---|---|---|---|---|---|
-| tt | +0.001 LSB | -0.001 LSB | 0 | exact | 59.5 ohm | 18.9 ohm | 1023 ps | 250 ps |
-| ss_hot | -0.269 LSB | +0.269 LSB | +0.22% | exact | 95.5 ohm | 37.5 ohm | 1419 ps | 358 ps |
-| ss_cold | -0.357 LSB | +0.357 LSB | +0.29% | exact | 70.5 ohm | 35.5 ohm | 1419 ps | 382 ps |
-| ff_cold | +0.274 LSB | -0.274 LSB | -0.22% | exact | 35.4 ohm | 9.0 ohm | 753 ps | 169 ps |
+| tt | -0.006 LSB | +0.007 LSB | 0 | exact | 60.3 ohm | 19.7 ohm | 1033 ps | 242 ps |
+| ss_hot | -0.233 LSB | +0.233 LSB | +0.19% | exact | 97.4 ohm | 39.3 ohm | 1434 ps | 344 ps |
+| ss_cold | -0.293 LSB | +0.293 LSB | +0.23% | exact | 71.7 ohm | 36.7 ohm | 1421 ps | 383 ps |
+| ff_cold | +0.209 LSB | -0.209 LSB | -0.18% | exact | 35.8 ohm | 9.4 ohm | 766 ps | 166 ps |
 
   Every figure is from the schematic, by `signoff sim signoff/hokan.toml BENCH --corner CORNER` with
   the benches `residue`, `dc`, `switch` and `track_order`. The midscale transition reads 0 at every
-  corner. Kickback stays at 0.14 mV or below (ff_cold). The sine at tt reads 7.93 bit (SNDR 49.5 dB,
-  SFDR 58.2 dBc), against 7.96 bit before (`signoff sim signoff/hokan.toml sine --corner tt`).
-- Still open: ss_cold has 0.06% of margin (0.07 LSB at the ends). Most of what is left is the NMOS
-  channel charge, which a gate-bootstrapped switch would hold constant. The crossings outside CI have
-  not been run with this switch.
+  corner. Kickback stays at 0.14 mV or below (ff_cold). The sine at tt reads 7.96 bit (SNDR 49.7 dB,
+  SFDR 56.8 dBc), against 7.96 bit before (`signoff sim signoff/hokan.toml sine --corner tt`).
+- Crossings, run once outside CI with the same benches in a configuration that adds the corners:
+  full scale reads -0.33% at ff, 85 C, 1.62 V with low passives, -0.28% at ss_cold with low passives,
+  +0.29% at ff_cold with high passives, -0.27% at tt with low passives and +0.22% at tt with high
+  passives. `dc` reads all eight inputs exactly at the first four of these.
+- Cost: Ron at 1.2 V at ss_hot rose from 89.1 to 97.4 ohm against the row's 100 ohm. The PMOS is
+  nearly vestigial, so the native NMOS alone must conduct at the top of the range.
+- Still open: at the cap-low corners the margin is about 0.02% (ff, 85 C, 1.62 V). What is left is
+  mostly the NMOS junction, the wires and the connect switches, with some NMOS channel charge. A
+  gate-bootstrapped switch would hold that channel charge constant.
