@@ -15,8 +15,8 @@ them and come from the schematic unless said otherwise.
   every corner. `dc` at tt then reads all eight inputs exactly.
 - Still open: the injection changes with the corner. `dc` reads one code outward at ff_cold and one
   code inward at ss_hot and ss_cold at the ends of the range, so the full scale moves by about
-  +-0.9% against the plan's +-0.5%. The row holds at 1 LSB with no margin. Half-size dummy switches on
-  the top plate are the usual cure and are the next step.
+  +-0.9% against the plan's +-0.5%. The row holds at 1 LSB with no margin. Closed in "Full scale
+  following the MIM corner" below, where dummy switches turned out not to help.
 
 ## Output latch threshold following the previous decision
 
@@ -91,7 +91,8 @@ them and come from the schematic unless said otherwise.
 - Effect: the full scale moves with the corner by more than the plan's 0.5%, and `dc_inputs` reads
   one code off at the ends at ss_hot, ss_cold and ff_cold, at its 1 LSB limit (see the first note).
 - Still open: the gate-bootstrapped switch that the specification leaves for later allows a smaller
-  device; half-size dummy switches would also cut the injection.
+  device. The load is now measured by the `residue` bench (see "Full scale following the MIM corner").
+  Dummy switches add to it.
 
 ## Full scale following the MIM corner
 
@@ -150,7 +151,8 @@ them and come from the schematic unless said otherwise.
   full scale reads -0.33% at ff, 85 C, 1.62 V with low passives, -0.28% at ss_cold with low passives,
   +0.29% at ff_cold with high passives, -0.27% at tt with low passives and +0.22% at tt with high
   passives. `dc` reads all eight inputs exactly at the first four of these.
-- Cost: Ron at 1.2 V at ss_hot rose from 89.1 to 97.4 ohm against the row's 100 ohm. The PMOS is
+- Cost: Ron at 1.2 V at ss_hot rose from 89.1 to 97.4 ohm against the row's 100 ohm. Power at tt is
+  271.0 uW (`power` bench). The PMOS is
   nearly vestigial, so the native NMOS alone must conduct at the top of the range.
 - Still open: at the cap-low corners the margin is about 0.02% (ff, 85 C, 1.62 V). What is left is
   mostly the NMOS junction, the wires and the connect switches, with some NMOS channel charge. A
