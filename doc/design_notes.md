@@ -15,8 +15,8 @@ them and come from the schematic unless said otherwise.
   every corner. `dc` at tt then reads all eight inputs exactly.
 - Still open: the injection changes with the corner. `dc` reads one code outward at ff_cold and one
   code inward at ss_hot and ss_cold at the ends of the range, so the full scale moves by about
-  +-0.9% against the plan's +-0.5%. The row holds at 1 LSB with no margin. Half-size dummy switches on
-  the top plate are the usual cure and are the next step.
+  +-0.9% against the plan's +-0.5%. The row holds at 1 LSB with no margin. Closed in "Full scale
+  following the MIM corner" below, where dummy switches turned out not to help.
 
 ## Output latch threshold following the previous decision
 
@@ -240,3 +240,70 @@ other three corners, `track_order` 172 ps at ff_cold and 1378 ps at ss_hot, `sin
 - The saturation margins, latch input common mode, block currents and latch decision time are in
   `benches/headroom.sp`, which instantiates preamp, isolation_stage and strongarm_latch from their
   schematic netlists, so it stays on the schematic when the comparator is extracted.
+
+  device. The load is now measured by the `residue` bench (see "Full scale following the MIM corner").
+  Dummy switches add to it.
+
+## Full scale following the MIM corner
+
+- Seen: the `residue` bench, built for this, put the full scale of the first design (native NMOS
+  40/0.5 um, PMOS lvt 28/0.35 um) at +0.48% at ss_hot, +0.88% at ss_cold and -0.61% at ff_cold against
+  tt, where the row `full_scale` allows +-0.35%. The charge on each top plate that does not scale with
+  the MIM, read from the gain of the residues with Vr known, came to 3.08% of C_T at tt (95 fF). The
+  plan's gain budget is 1.5%.
+- Cause: the top plates are compared at equal voltages, so only the charge held at the sampling
+  instant sets the gain. Junctions and wires on the plate count, and so does the channel charge that
+  the switch leaves behind, whose slope against the input was about 1.8% of C_T. With a single trk
+  edge the NMOS is the last to open at low inputs and the PMOS at high ones, so the injection swings
+  from electrons to holes across the range. The PMOS was the costlier device: in copies of the bench
+  with the gates driven from sources (100 ps edges, tt), each um of PMOS added 0.058% of C_T and each
+  um of NMOS 0.025%, while at 1.2 V at ss_hot the NMOS carried twice the conductance per um.
+- Attempt 1: half-size antiphase dummies (native 20/0.5 um on trk_b, lvt 14/0.35 um on trk, drain and
+  source on the plate). The gain at tt rose by 1.15% and ff_cold read -1.95%. A dummy that turns on
+  after the switch opens holds a charge set by the plate voltage at the decision, which is the same on
+  both sides, so it cancels nothing. The part of its channel that forms while the switch still conducts
+  is drawn from the input and adds to the load, as do its junctions. Dropped.
+- Attempt 2: slower gate edges alone (0.6 pF added on trk and trk_b in a copy of the bench). The load
+  fell from 3.1% to 2.7%, with ss_cold still at +0.7%. Slower edges cost track_sequence, and at the
+  slow corners they cut the injection further, which moves full scale the same way as the larger C_T.
+- Attempt 3: sequencing and sizing with the gates driven from sources. Opening the PMOS 0.2 to 0.3 ns
+  before the NMOS, so that its charge drains through the NMOS, took off 0.4 to 0.8%. A nearly native
+  switch (NMOS 55 um, PMOS 1 um) read 1.8% with 100 ps edges and 1.4% with 300 ps edges.
+- Attempt 4: native NMOS 50/0.5 um and PMOS 3/0.35 um, trk_b one stage ahead of trk, trk pull-down
+  4 um (146 ps fall at tt). The load fell to 1.70% of C_T at tt, and full scale read +0.22% at ss_hot,
+  +0.29% at ss_cold and -0.22% at ff_cold, but -0.40% at the crossing ff, 85 C, 1.62 V with low
+  passives. Removing parts one at a time at tt put the top-plate wires at 0.33% and the NMOS drain
+  junction at 0.23%. Most of the rest was NMOS channel charge, which fell further with a slower trk
+  edge, but the 4 um driver already used most of the 1500 ps from the end of tracking to the gates
+  connected.
+- Fix: native NMOS 50/0.5 um (five 10 um fingers) carries the range, and the PMOS is 1/0.35 um. In
+  `track_timing`, a NAND of trk_in and the connect sense drives trk_b straight from the track signal,
+  and trk follows one stage later through a 2.5 um pull-down (232 ps fall at tt). The two stages saved
+  in front of trk pay for the slower edge. The short chain starts from trk with two 0.31 um stages,
+  and the sense chain ahead of the connect NOR uses 0.2 um. The load is 1.50% of C_T at tt. Vr was set
+  again from the tt gain to 0.6090 V: vrefp 1.2045 V, vrefn 0.5955 V.
+- Numerics: at the default reltol the gain scattered by 0.1 to 0.2% between near-identical netlists.
+  The bench runs at reltol=1e-4, and 1e-5 moves the gain by less than 0.005%. Attempts 1 to 3 ran at
+  the default, so their figures hold to about 0.2%.
+
+| Corner | Transition 5\|6 | Transition 249\|250 | Full scale | dc, eight inputs | Ron max | Ron spread | End of tracking to gates connected | Least gap |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.006 LSB | +0.007 LSB | 0 | exact | 60.3 ohm | 19.7 ohm | 1033 ps | 242 ps |
+| ss_hot | -0.233 LSB | +0.233 LSB | +0.19% | exact | 97.4 ohm | 39.3 ohm | 1434 ps | 344 ps |
+| ss_cold | -0.293 LSB | +0.293 LSB | +0.23% | exact | 71.7 ohm | 36.7 ohm | 1421 ps | 383 ps |
+| ff_cold | +0.209 LSB | -0.209 LSB | -0.18% | exact | 35.8 ohm | 9.4 ohm | 766 ps | 166 ps |
+
+  Every figure is from the schematic, by `signoff sim signoff/hokan.toml BENCH --corner CORNER` with
+  the benches `residue`, `dc`, `switch` and `track_order`. The midscale transition reads 0 at every
+  corner. Kickback stays at 0.14 mV or below (ff_cold). The sine at tt reads 7.96 bit (SNDR 49.7 dB,
+  SFDR 56.8 dBc), against 7.96 bit before (`signoff sim signoff/hokan.toml sine --corner tt`).
+- Crossings, run once outside CI with the same benches in a configuration that adds the corners:
+  full scale reads -0.33% at ff, 85 C, 1.62 V with low passives, -0.28% at ss_cold with low passives,
+  +0.29% at ff_cold with high passives, -0.27% at tt with low passives and +0.22% at tt with high
+  passives. `dc` reads all eight inputs exactly at the first four of these.
+- Cost: Ron at 1.2 V at ss_hot rose from 89.1 to 97.4 ohm against the row's 100 ohm. Power at tt is
+  271.0 uW (`power` bench). The PMOS is
+  nearly vestigial, so the native NMOS alone must conduct at the top of the range.
+- Still open: at the cap-low corners the margin is about 0.02% (ff, 85 C, 1.62 V). What is left is
+  mostly the NMOS junction, the wires and the connect switches, with some NMOS channel charge. A
+  gate-bootstrapped switch would hold that channel charge constant.
