@@ -1,7 +1,7 @@
 # DEVICE SIZES (um)
 # Widths are per device, as in the schematics. The ABBA rows split each device into 2-finger units
 # and need fingers of at least 1 um (W/nf).
-set pair_w 36;   set pair_l 3;    set pair_nf 8      ;# preamplifier pair M1/M2, ABBA over two rows, nf a multiple of 8
+set pair_w 48;   set pair_l 2.25; set pair_nf 8      ;# preamplifier pair M1/M2, ABBA over two rows, nf a multiple of 8
 set ptail_w 24;  set ptail_l 1;   set ptail_nf 6     ;# preamplifier tail Mt
 set bias_w 4;    set bias_l 1                        ;# bias diode Mb
 set iso_w 4;     set iso_l 0.75;  set iso_nf 4       ;# isolation pair M1/M2, ABBA in one row, nf a multiple of 4
@@ -10,9 +10,9 @@ set cn_w 4;      set cn_l 0.5                        ;# connect switches Mcnp/Mc
 set cp_w 4;      set cp_l 0.35                       ;# connect switches Mcpp/Mcpn, pfet_01v8_lvt
 set sn_w 1;      set sn_l 0.5                        ;# short switch Msn
 set sp_w 1;      set sp_l 0.35                       ;# short switch Msp
-set pload_w 1;   set pload_l 40;  set pload_seg 2    ;# preamplifier loads R1/R2, an even number of segments each
-set iload_w 1;   set iload_l 80;  set iload_seg 4    ;# isolation loads R1/R2
-set rbias_w 1;   set rbias_l 4                       ;# Rb
+set pload_w 1.41; set pload_l 56.9; set pload_seg 2    ;# preamplifier loads R1/R2, an even number of segments each
+set iload_w 0.69; set iload_l 54.85; set iload_seg 4    ;# isolation loads R1/R2
+set rbias_w 0.69; set rbias_l 2.44                      ;# Rb
 set ck1p_w 0.84; set ck1n_w 0.42; set ck2p_w 2; set ck2n_w 1   ;# latch clock buffer
 set reset_w 0.42; set xp_w 2; set xn_w 2; set in_w 4; set in_l 0.3; set tail_w 4
 set setp_w 0.84; set setn_w 0.42; set norp_w 0.84; set norn_w 0.42
