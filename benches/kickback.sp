@@ -5,9 +5,10 @@ Hokan-Monitor kickback: comparator on both DAC sides and sampling switches
 .include benches/bench_sources.spice
 
 * INPUT
-* +2 mV differential for the first hold and -2 mV for the second, so the latch decides both ways.
-vinp vinp_s 0 pwl(0 {0.9 + 0.001} 97n {0.9 + 0.001} 97.1n {0.9 - 0.001})
-vinn vinn_s 0 pwl(0 {0.9 - 0.001} 97n {0.9 - 0.001} 97.1n {0.9 + 0.001})
+* +10 mV differential for the first hold and -10 mV for the second, so the latch decides both ways
+* with several sigma of comparator offset in either direction.
+vinp vinp_s 0 pwl(0 {0.9 + 0.005} 97n {0.9 + 0.005} 97.1n {0.9 - 0.005})
+vinn vinn_s 0 pwl(0 {0.9 - 0.005} 97n {0.9 - 0.005} 97.1n {0.9 + 0.005})
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 

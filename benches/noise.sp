@@ -1,6 +1,7 @@
 Comparator noise and settling at the latch input
 .include netlist/wires.spice
 .include netlist/comparator.spice
+.include build/xschem/strongarm_latch.spice
 
 * SUPPLIES
 vavdd avdd_s 0 {vdd}
