@@ -1,5 +1,7 @@
 Comparator headroom: saturation margins, latch input common mode and supply currents
-.include netlist/wires.spice
+.include build/xschem/preamp.spice
+.include build/xschem/isolation_stage.spice
+.include build/xschem/strongarm_latch.spice
 
 * SUPPLIES
 * One supply for each block, so that each block's current is read on its own.
@@ -42,7 +44,17 @@ rclk clk_s clk 50
 xpreamp topp topn sh sh_b cn cn_b pa_p pa_n ibias nbias preamp_vdd 0 preamp
 xisolation pa_p pa_n la_p la_n nbias isolation_vdd 0 isolation_stage
 xlatch clk la_p la_n outp outn latch_vdd 0 strongarm_latch
-xwires pa_p pa_n la_p la_n nbias outp outn clk 0 comparator_wires
+
+* WIRE LOADS
+* Wiring of the drawn core, from its extraction, rounded up.
+cpa_p pa_p 0 25f
+cpa_n pa_n 0 25f
+cla_p la_p 0 11f
+cla_n la_n 0 11f
+cnbias nbias 0 16f
+coutp outp 0 17f
+coutn outn 0 17f
+cclk clk 0 10f
 
 .nodeset v(outp)=0 v(outn)={vdd}
 
