@@ -2,7 +2,7 @@
 * Values assume the floorplan of the plan: DAC halves either side of the comparator, switches at the DAC edge.
 
 * CONVERTER
-* Top-plate runs from the DAC to the switch and comparator, 10 fF each, inside the 45 fF tracking budget.
+* Top-plate runs from the DAC to the switch and comparator, 10 fF each.
 .subckt adc_wires topp topn trk trk_b sh sh_b cn cn_b avss
 ctopp topp avss 10f
 ctopn topn avss 10f
