@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification, with concrete
-cases worked by hand and no simulation. A second reading of the plan added cases 9 and 10. Each fault
+cases worked by hand and no simulation. A second reading of the plan added cases 9 and 10, and a
+reading of the first converter on transistors, with its corner results, added cases 11 to 13. Each fault
 below is listed with its severity, the fix taken into the design, and the run that covers it. A run
 marked *later* belongs to a part that is not built yet and stands in ``signoff/pending``.
 
@@ -37,9 +38,9 @@ marked *later* belongs to a part that is not built yet and stands in ``signoff/p
      - high
      - The MIM corners move C_T from 2.53 to 3.70 pF while 200 to 300 fF of gate and wiring
        capacitance stays put, so full scale moves by up to 1.5% and code 240 reads 242 at ff_cold.
-     - With case 2's switches only the switch and wiring load the plate while tracking, budgeted at
-       45 fF. Vr is set once from the typical load.
-     - ``dc_inputs`` at every corner, including the centres of codes 5 and 250.
+     - With case 2's switches only the switch and wiring load the plate while tracking. Vr is set
+       once from the typical load. Case 11 tightens the budget to count the switch's injection too.
+     - ``dc_inputs`` at every corner, including the centres of codes 5 and 250; ``full_scale``.
    * - 4
      - medium
      - The first decision fired on the edge that ended tracking, while the preamplifier still lagged
@@ -57,8 +58,8 @@ marked *later* belongs to a part that is not built yet and stands in ``signoff/p
      - medium
      - A tail-less isolation stage biased from the preamplifier output falls into triode at ff_cold.
      - The isolation stage has its own tail from the IBIAS mirror.
-     - Saturation margins of the ``noise`` bench, row ``headroom``, at every corner; ``kickback`` and
-       ``dc_inputs`` at ff_cold.
+     - Row ``headroom`` from the ``headroom`` bench (the three block schematics) at every corner, which
+       also prints the latch input common mode; ``kickback`` and ``dc_inputs`` at ff_cold.
    * - 7
      - low
      - Distortion was allocated exactly the SFDR limit.
@@ -85,7 +86,39 @@ marked *later* belongs to a part that is not built yet and stands in ``signoff/p
      - An offset sigma of 3 mV breaks the eight DC inputs once the 0.5% full-scale spread is added:
        at codes 5 and 250 only 0.89 LSB (4.2 mV) is left for offset, and about one chip in six fails.
        No row sees it, because ``dc_inputs`` runs without mismatch and end-point INL removes offset.
-     - The comparator's input-referred offset sigma is budgeted at 1.4 mV. The preamplifier pair is
-       36/3 um (108 um2 each), since 54 um2 read 1.75 mV over 20 samples.
-     - Row ``comparator_offset`` (``offset`` bench, 20 mismatch samples at tt); the eight DC inputs
-       in the model's mismatch samples, offset included (*later*).
+     - The comparator's offset sigma is budgeted at 1.4 mV at the converter input (case 12). The
+       preamplifier pair holds 108 um2 a side, since 54 um2 read 1.75 mV over 20 samples.
+     - Rows ``comparator_offset`` and ``comparator_offset_mean``; ``dc_inputs_mismatch`` (20 samples);
+       the eight DC inputs in the model's mismatch samples, offset included (*later*).
+   * - 11
+     - high
+     - The eight DC inputs read exactly at tt but one code off at ss_hot, ss_cold and ff_cold, and
+       the error followed the MIM corner. The tracking load (about 48 fF) and the sampling switch's
+       signal-dependent injection (about 1.8% of full scale) are both fixed charges against C_T, so
+       full scale moved by about 0.6% as C_T moved by -18% and +21%.
+     - The gain budget counts tracking load and injection together, at most 1.5% of C_T, so full
+       scale stays within 0.35%. The sampling switch became a native NMOS with a 1 um PMOS that opens
+       first, and its gate falls more slowly, which cut the sum from 3.1% to 1.5%. Vr was set again
+       at tt. Half-size antiphase dummies were tried and made it worse.
+     - Row ``full_scale`` (``residue`` bench) at every corner; ``dc_inputs`` at every corner;
+       ``dc_inputs_mismatch``; ``residue`` and ``dc`` at the crossings.
+   * - 12
+     - high
+     - The offset row read 1.31 mV at the preamplifier gates, but once the gates connect the sample
+       and every DAC step are divided by C_T + Cp + Cg, so the offset at the converter input is about
+       1.2 times larger (1.57 mV at tt), above the 1.4 mV that the DC inputs need. The connection
+       switches' charge was not in the figure at all.
+     - The ``offset`` bench samples through the track timing, both sampling switches and both DAC
+       sides, and finds the first decision's threshold by bisection. The pair went to 48/2.25 um
+       and the loads to wider, longer res_high_po of the same value.
+     - Rows ``comparator_offset`` (sigma of 20 samples at tt) and ``comparator_offset_mean`` (every
+       corner); ``dc_inputs_mismatch``.
+   * - 13
+     - high
+     - The noise bench read device parameters of the preamplifier and the latch, which extraction
+       renumbers, so on the drawn comparator it would stop before ``.noise`` and take the headroom
+       row with it. The latch gm was also its peak over the window, the best case.
+     - The ``noise`` bench probes only ports and the labelled nets pa_p, pa_n, la_p and la_n. The latch
+       term uses the mean gm over the integration window of a schematic copy of the latch, printed on
+       its own. The saturation margins moved to the ``headroom`` bench on the block schematics.
+     - Row ``noise`` on the extracted comparator in both configurations; row ``headroom``.
