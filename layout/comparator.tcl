@@ -26,6 +26,7 @@ load $top
 set cells {}
 
 proc um {v} { return [format %.3fum $v] }
+proc ongrid {v} { return [expr {round($v * 200) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
@@ -170,13 +171,15 @@ proc fingers {kind x y w l nf} {
 # Straight segments side by side; pattern letters A and B are the two resistors, D a dummy on avss.
 # Each resistor's segments are joined in series, alternately at the top and the bottom, so that with
 # an even count both ends come out at the bottom, where exits drop on m2 below the guard ring.
+# A segment length such as 13.7125 um puts the joins off the 5 nm grid, where a via box shrinks to
+# 0.255 um and via1_draw leaves it empty, so the join heights are snapped to the grid.
 proc resrow {x y w l pattern} {
     set n [string length $pattern]
     set box [place sky130_fd_pr__res_high_po_0p35 $x $y [list w $w l $l nx $n viagb 100 viagt 100]]
     lassign $box x1 y1 x2 y2
     set pitch [expr {$w + 0.48}]
-    set top [expr {$y + $l / 2.0 + 1.0}]
-    set bottom [expr {$y - $l / 2.0 - 1.0}]
+    set top [ongrid [expr {$y + $l / 2.0 + 1.0}]]
+    set bottom [ongrid [expr {$y - $l / 2.0 - 1.0}]]
     set half [expr {$w / 2.0 - 0.05}]
     foreach letter {A B} { set at($letter) {} }
     for {set i 0} {$i < $n} {incr i} {
@@ -426,7 +429,7 @@ set res_bottom [expr {$yup + 3.4}]
 proc loads {x bottom w l segments} {
     set seg [expr {double($l) / $segments}]
     set pattern D[string repeat ABBA [expr {$segments / 2}]]D
-    return [resrow $x [expr {$bottom + $seg / 2.0 + 2.95}] $w $seg $pattern]
+    return [resrow $x [ongrid [expr {$bottom + $seg / 2.0 + 2.95}]] $w $seg $pattern]
 }
 set pload [loads $pair_x $res_bottom $pload_w $pload_l $pload_seg]
 lassign [dict get $pload exits] ra_first ra_last rb_first rb_last
