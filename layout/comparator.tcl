@@ -349,7 +349,7 @@ set pair_x [expr {$sw_x + [width 1.4 $switch_columns] + 4.0 - [lindex $pair_box 
 set pair_y 40.0
 set rowa [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $pair_y $pair_wf $pair_l $pair_pattern A A]
 lassign [dict get $rowa box] x1 y1 x2 y2
-set rowb_y [expr {$pair_y - ($y2 - $y1) - 1.8}]
+set rowb_y [expr {$pair_y - ($y2 - $y1) - 2.6}]
 set rowb [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $rowb_y $pair_wf $pair_l [string map {A B B A} $pair_pattern] A B]
 set pl [dict get $rowa left]
 set pr [dict get $rowa right]
@@ -420,12 +420,13 @@ text ibias $rb_x [dict get $mb drain] m2
 text nbias [expr {($rx2 + $mx1) / 2.0}] $ygate m1
 
 # PREAMPLIFIER LOADS
-# Tracks between the loads and row a, from the bottom: pa_p, pa_n, avdd.
+# pa_n runs on from its bridge over row a, pa_p and avdd take tracks above it. The pitch is 1.6 um
+# because the coupling between pa_p and pa_n counts twice in the output pole.
 set yup [dict get $rowa up]
-set ypa_p [expr {$yup + 1.0}]
-set ypa_n [expr {$yup + 1.8}]
-set yvdd [expr {$yup + 2.6}]
-set res_bottom [expr {$yup + 3.4}]
+set ypa_n $yup
+set ypa_p [expr {$yup + 1.6}]
+set yvdd [expr {$yup + 3.2}]
+set res_bottom [expr {$yup + 4.0}]
 proc loads {x bottom w l segments} {
     set seg [expr {double($l) / $segments}]
     set pattern D[string repeat ABBA [expr {$segments / 2}]]D
@@ -444,7 +445,7 @@ rect li [expr {$lx1 + 0.25}] [expr {$y2 - 0.25}] [expr {$lx1 + 0.75}] [expr {$ly
 # pair outputs rise on m4 through both of their bridges
 set xrise_p [expr {$pair_x - 1.0}]
 set xrise_n [expr {$pair_x + 1.0}]
-foreach xx [list $xrise_p $xrise_n] ylist [list [list [dict get $rowb down] [dict get $rowa down] $ypa_p] [list [dict get $rowb up] $yup $ypa_n]] {
+foreach xx [list $xrise_p $xrise_n] ylist [list [list [dict get $rowb down] [dict get $rowa down] $ypa_p] [list [dict get $rowb up] $yup]] {
     foreach yy $ylist { via3 $xx $yy }
     rect m4 [expr {$xx - 0.165}] [lindex $ylist 0] [expr {$xx + 0.165}] [lindex $ylist end]
 }
@@ -480,9 +481,9 @@ foreach yy [list [dict get $isorow tail] [dict get $it drain]] xx [list $il [dic
 }
 rect m3 [expr {$xtail2 - 0.2}] [dict get $it drain] [expr {$xtail2 + 0.2}] [dict get $isorow tail]
 
-# gates from the pa tracks on the left
-set xg_p [expr {$il - 2.4}]
-set xg_n [expr {$il - 1.4}]
+# gates from the pa tracks on the left, the lower track ending first
+set xg_n [expr {$il - 2.4}]
+set xg_p [expr {$il - 1.4}]
 hwire $ypa_p $xrise_p $xg_p
 hwire $ypa_n $xrise_n $xg_n
 foreach xx [list $xg_p $xg_n] yy [list [dict get $isorow gtop] [dict get $isorow gbottom]] ytrack [list $ypa_p $ypa_n] {
@@ -498,6 +499,8 @@ lassign [dict get $iload box] kx1 ky1 kx2 ky2
 foreach xe [list $ia_first $ib_first] { vwire $xe [dict get $iload bottom] $yvdd; via2 $xe $yvdd }
 rect li [expr {$kx1 + 0.25}] [expr {$jy2 - 0.25}] [expr {$kx1 + 0.75}] [expr {$ky1 + 0.25}]
 hwire $yvdd $ra_first $ib_first
+
+set latch_x [expr {max($xitail, $kx2) + 3.5}]
 
 # la_n leaves on the A bridge over the row, la_p on the B bridge under it and an m4 hop at the right
 set yla_n [dict get $isorow up]
@@ -564,8 +567,7 @@ set latch_columns [concat [lreverse $half_side] [list [list {} [list $nfet $tail
     [lmap column $half_side {mirror $column}] \
     [list [list [list $pfet $ck1p_w $lmin clk_b clk avdd 0] [list $nfet $ck1n_w $lmin clk_b clk avss 0]] \
           [list [list $pfet $ck2p_w $lmin clk_i clk_b avdd 0] [list $nfet $ck2n_w $lmin clk_i clk_b avss 0]]]]
-set latch_nets {la_n la_p ts dp dn xp xn setp setn outn outp pa pb clk_i clk_b clk}
-set latch_x [expr {max($xitail, $kx2) + 3.5}]
+set latch_nets {la_n la_p ts dn dp xp xn setp setn outn outp pa pb clk_i clk_b clk}
 set latch_yn [expr {$yla_n - 0.6 - 0.35 - [tallest $latch_columns 1]}]
 set ytop [expr {$yla_n + 0.8 * ([llength $latch_nets] + 1)}]
 set latch_yp [expr {$ytop + 0.6 + 0.35 + [tallest $latch_columns 0]}]
