@@ -509,9 +509,9 @@ vwire $ia_last [dict get $iload bottom] $yla_n
 via2 $ia_last $yla_n
 vwire $ib_last [dict get $iload bottom] $yla_p
 via2 $ib_last $yla_p
-hwire $yla_n [lindex [dict get $isorow upx] end] $ia_last
+hwire $yla_n [lindex [dict get $isorow upx] end] [expr {$latch_x - 2.2}]
 hwire [dict get $isorow down] [lindex [dict get $isorow downx] end] $xitail
-hwire $yla_p $ib_last $xitail
+hwire $yla_p $ib_last [expr {$latch_x - 1.2}]
 foreach yy [list [dict get $isorow down] $yla_p] { via3 $xitail $yy }
 rect m4 [expr {$xitail - 0.165}] [dict get $isorow down] [expr {$xitail + 0.165}] $yla_p
 
@@ -567,19 +567,59 @@ set latch_columns [concat [lreverse $half_side] [list [list {} [list $nfet $tail
     [lmap column $half_side {mirror $column}] \
     [list [list [list $pfet $ck1p_w $lmin clk_b clk avdd 0] [list $nfet $ck1n_w $lmin clk_b clk avss 0]] \
           [list [list $pfet $ck2p_w $lmin clk_i clk_b avdd 0] [list $nfet $ck2n_w $lmin clk_i clk_b avss 0]]]]
-set latch_nets {la_n la_p ts dn dp xp xn setp setn outn outp pa pb clk_i clk_b clk}
+set latch_nets {la_n la_p ts dp dn xp xn setp setn outn outp pa pb clk_i clk_b clk}
 set latch_yn [expr {$yla_n - 0.6 - 0.35 - [tallest $latch_columns 1]}]
 set ytop [expr {$yla_n + 0.8 * ([llength $latch_nets] + 1)}]
 set latch_yp [expr {$ytop + 0.6 + 0.35 + [tallest $latch_columns 0]}]
 set latch_end [columns $latch_x $latch_yp $latch_yn 1.4 $latch_columns]
-lappend pins [list la_n $ia_last $yla_n] [list la_p $ib_last $yla_p]
-# la_n and la_p keep a free track between them and another above them
-set ylist [list la_n $yla_n la_p $yla_p]
-foreach net [lrange $latch_nets 2 end] { lappend ylist $net [expr {$yla_p + 0.8 * [llength $ylist] / 2}] }
-tracks $ylist
+# LATCH TRACKS
+# Mirrored nets that stay in their own half share a height. xp, xn, outn and outp reach across the
+# axis, so each pair swaps heights at the tail: one net steps up on m2 at the tail's drain, the
+# other crosses over on m4 to the tail's source side. Both halves then see the same neighbours.
+proc pinx {net xmin} {
+    global pins
+    set xs {}
+    foreach pin $pins { if {[lindex $pin 0] eq $net && [lindex $pin 1] > $xmin} { lappend xs [lindex $pin 1] } }
+    return [lsort -real $xs]
+}
+set xaxis [expr {([lindex [pinx la_p $latch_x] 0] + [lindex [pinx la_n $latch_x] 0]) / 2.0}]
+set xstep [lindex [pinx ts $latch_x] 1]
+set xover [expr {2 * $xaxis - $xstep}]
+set ts_y [expr {$yla_p + 1.6}]
+foreach {name step} {d 2.4 x 3.2 set 4.8 out 5.6 nor 7.2 clk_i 8.0 clk_b 8.8 clk 9.6} { set y($name) [expr {$yla_p + $step}] }
+tracks [list la_n $yla_n la_p $yla_n ts $ts_y dp $y(d) dn $y(d) setp $y(set) setn $y(set) pa $y(nor) pb $y(nor) \
+    clk_i $y(clk_i) clk_b $y(clk_b) clk $y(clk)]
+foreach {up over low} [list xp xn $y(x) outn outp $y(out)] {
+    set high [expr {$low + 0.8}]
+    tracks [list $up $low $over $high] -1e9 $xaxis
+    hwire $low [lindex [dict get $spans $up] 1] $xstep
+    hwire $high [lindex [dict get $spans $over] 1] [expr {$xstep - 0.8}]
+    tracks [list $up $high $over $low] $xaxis 1e9
+    hwire $high $xstep [lindex [dict get $spans $up] 0]
+    hwire $low $xover [lindex [dict get $spans $over] 0]
+    via2 $xstep $low
+    via2 $xstep $high
+    vwire $xstep $low $high
+    via3 [expr {$xstep - 0.8}] $high
+    via3 $xover $low
+    rect m4 [expr {$xstep - 0.965}] [expr {$high - 0.165}] [expr {$xover + 0.165}] [expr {$high + 0.165}]
+    rect m4 [expr {$xover - 0.165}] $low [expr {$xover + 0.165}] [expr {$high + 0.165}]
+}
 
-# la_p runs on to Min2's gate, so that both inputs cross the same drops from ts and clk_i
-hwire $yla_p [lindex [dict get $spans la_p] 1] [lindex [dict get $spans la_n] 1]
+# LATCH INPUTS
+# Both inputs leave the isolation stage on m3, drop on m4 to runs below the latch nfet row and rise
+# to their stubs at Min1 and Min2. Tracks in the channel would cross the drops of one half only.
+set ybelow [expr {$latch_yn - [tallest $latch_columns 1]}]
+foreach net {la_n la_p} xdrop [list [expr {$latch_x - 2.2}] [expr {$latch_x - 1.2}]] \
+        ytrack [list $yla_n $yla_p] yrun [list [expr {$ybelow - 2.6}] [expr {$ybelow - 1.0}]] {
+    set xgate [lindex [dict get $spans $net] 0]
+    via3 $xdrop $ytrack
+    hwire $yla_n [expr {$xgate - 0.4}] [expr {$xgate + 0.4}]
+    via3 $xgate $yla_n
+    rect m4 [expr {$xdrop - 0.165}] [expr {$yrun - 0.165}] [expr {$xdrop + 0.165}] $ytrack
+    rect m4 [expr {$xdrop - 0.165}] [expr {$yrun - 0.165}] [expr {$xgate + 0.165}] [expr {$yrun + 0.165}]
+    rect m4 [expr {$xgate - 0.165}] [expr {$yrun - 0.165}] [expr {$xgate + 0.165}] $yla_n
+}
 
 # SUPPLIES
 # avdd: the loads' track, the switches' pfets and a latch rail above its pfets. avss: one rail
