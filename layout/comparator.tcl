@@ -518,15 +518,17 @@ rect m4 [expr {$xitail - 0.165}] [dict get $isorow down] [expr {$xitail + 0.165}
 # INPUT SWITCHES
 # nfet_03v3_nvt row below its channel, pfet_01v8_lvt row above; gp on the left device, gn on the right
 set ygn [expr {([dict get $rowa gbottom] + [dict get $rowb gtop]) / 2.0}]
-set ysw_low [expr {$ygn - 6 * 0.8}]
-set ysw_high [expr {$ygn + 3 * 0.8}]
+set ysw_low [expr {$ygn - 5 * 0.8}]
+set ysw_high [expr {$ygn + 4 * 0.8}]
 set sw_yn [expr {$ysw_low - 0.8 - [lindex [lindex [devcell $nvt [list w $cn_w l $cn_l nf 1 viagb 100]] 1] 3] - 0.4}]
 set sw_yp [expr {$ysw_high + 0.8 - [lindex [lindex [devcell $plvt [list w $cp_w l $cp_l nf 1 viagt 100]] 1] 1] + 0.4}]
 columns $sw_x $sw_yp $sw_yn 1.4 $switch_columns
-# The switch controls take the outer tracks, one track clear of topp, topn, gp and gn.
+# The stack mirrors about the middle of gp and gn, with cn and cn_b below and sh and sh_b above. Only
+# the drops of cn_b and sh cross the gate tracks, each over both gates, so the edges that open the
+# short and close the connect switches put the same charge on gp and gn.
 set ygp [expr {$ygn - 0.8}]
-tracks [list cn $ysw_low sh [expr {$ysw_low + 0.8}] topp [expr {$ygn - 2.4}] topn [expr {$ygn - 1.6}] \
-    gp $ygp gn $ygn sh_b [expr {$ysw_high - 0.8}] cn_b $ysw_high]
+tracks [list cn $ysw_low cn_b [expr {$ysw_low + 0.8}] topp [expr {$ygn - 1.6}] gp $ygp gn $ygn \
+    topn [expr {$ygn + 0.8}] sh [expr {$ysw_high - 0.8}] sh_b $ysw_high]
 set xjog [expr {$xgp - 0.8}]
 hwire $ygp $sw_x $xgp
 hwire $ygn $sw_x $xjog
