@@ -424,9 +424,9 @@ text nbias [expr {($rx2 + $mx1) / 2.0}] $ygate m1
 # because the coupling between pa_p and pa_n counts twice in the output pole.
 set yup [dict get $rowa up]
 set ypa_n $yup
-set ypa_p [expr {$yup + 1.6}]
-set yvdd [expr {$yup + 3.2}]
-set res_bottom [expr {$yup + 4.0}]
+set ypa_p [expr {$yup + 2.4}]
+set yvdd [expr {$yup + 4.0}]
+set res_bottom [expr {$yup + 4.8}]
 proc loads {x bottom w l segments} {
     set seg [expr {double($l) / $segments}]
     set pattern D[string repeat ABBA [expr {$segments / 2}]]D
@@ -613,7 +613,7 @@ foreach {up over low} [list xp xn $y(x) outn outp $y(out)] {
 # to their stubs at Min1 and Min2. Tracks in the channel would cross the drops of one half only.
 set ybelow [expr {$latch_yn - [tallest $latch_columns 1]}]
 foreach net {la_n la_p} xdrop [list [expr {$latch_x - 2.2}] [expr {$latch_x - 1.2}]] \
-        ytrack [list $yla_n $yla_p] yrun [list [expr {$ybelow - 2.6}] [expr {$ybelow - 1.0}]] {
+        ytrack [list $yla_n $yla_p] yrun [list [expr {$ybelow - 4.2}] [expr {$ybelow - 1.0}]] {
     set xgate [lindex [dict get $spans $net] 0]
     via3 $xdrop $ytrack
     hwire $yla_n [expr {$xgate - 0.4}] [expr {$xgate + 0.4}]
