@@ -646,10 +646,8 @@ foreach net {clk outp outn} {
     hwire $yy $xb $latch_end
     text $net $latch_end $yy m3
 }
-foreach net {la_p la_n} {
-    lassign [dict get $spans $net] xa xb yy
-    text $net $xb $yy m3
-}
+text la_p [expr {$latch_x - 1.8}] $yla_p m3
+text la_n [expr {$latch_x - 2.8}] $yla_n m3
 text pa_p [expr {$xrise_p + 0.5}] $ypa_p m3
 text pa_n [expr {$xrise_n + 0.5}] $ypa_n m3
 
