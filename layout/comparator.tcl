@@ -613,7 +613,7 @@ foreach {up over low} [list xp xn $y(x) outn outp $y(out)] {
 # to their stubs at Min1 and Min2. Tracks in the channel would cross the drops of one half only.
 set ybelow [expr {$latch_yn - [tallest $latch_columns 1]}]
 foreach net {la_n la_p} xdrop [list [expr {$latch_x - 2.2}] [expr {$latch_x - 1.2}]] \
-        ytrack [list $yla_n $yla_p] yrun [list [expr {$ybelow - 4.2}] [expr {$ybelow - 1.0}]] {
+        ytrack [list $yla_n $yla_p] yrun [list [expr {$ybelow - 2.6}] [expr {$ybelow - 1.0}]] {
     set xgate [lindex [dict get $spans $net] 0]
     via3 $xdrop $ytrack
     hwire $yla_n [expr {$xgate - 0.4}] [expr {$xgate + 0.4}]
