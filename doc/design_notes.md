@@ -119,7 +119,8 @@ them and come from the schematic unless said otherwise.
   0.8 um apart for 40 um to the latch.
 - Fix: la_p leaves on its bridge under the row with an m4 hop at the right end, and a free track is
   kept on each side of la_p. la_p 10.8 fF, la_n 10.0 fF, 2.9 fF between them. Most of the remaining
-  0.8 fF is la_p's coupling to the ts and dp tracks above it in the latch channel.
+  0.8 fF is la_p's coupling to the ts and dp tracks above it in the latch channel. Both tracks now
+  leave the channel (see "Systematic offset of the drawn comparator").
 
 ## Unused gate contacts under the minimum metal area
 
@@ -137,6 +138,108 @@ them and come from the schematic unless said otherwise.
   extraction renumbers.
 - Still open: the bench is to probe ports and labelled nets only. comparator:spec:noise stands in
   signoff/pending until then.
+
+## Isolation loads open at the frozen resistor sizes
+
+- Seen: with the isolation loads at W=0.69 L=54.85 um, LVS found 7 res_high_po in the layout against
+  5 in the schematic (`signoff run signoff/comparator.toml --only drc,lvs,pex`).
+- Cause: four segments of 13.7125 um put the joins at the top of the row off the 5 nm grid. Each via
+  box shrank to 0.255 um and the kit's via1_draw left it empty, so two of the four joins of one load
+  were open.
+- Fix: the script snaps the heights of the segment rows and their joins to the grid.
+
+## Systematic offset of the drawn comparator
+
+- Seen: with the joins mended, the nominal offset on the extracted core read -0.23 mV at tt and
+  -0.48 mV at ff_cold (`signoff sim signoff/hokan.toml offset --corner CORNER --samples 0`), against
+  +0.016 mV on the schematic.
+- Cause: split in copies of the offset deck outside the project, with the extracted capacitors of
+  chosen nets deleted. Every net of the latch channel had its own track height, so each net of a
+  mirrored pair saw other neighbours. Swapping only the heights of xp and xn moved the offset from
+  -0.70 to +0.58 mV at tt. The la_p and la_n tracks ran under the Min1 half of the latch only, which
+  happened to cancel about 0.47 mV of that. At the input switches gn sat one track from sh_b and gp
+  next to topn, so the edges that open the short switch and close the connect switches put
+  0.15 fF x 1.8 V more charge on gn than on gp (0.09 mV).
+- Fix:
+  - Latch channel: nets that stay in their own half (dp and dn, setp and setn, pa and pb, la_p and
+    la_n) share one height. xp and xn, and outn and outp, swap heights at the tail, one net stepping
+    on m2 at the tail's drain and the other crossing over on m4.
+  - la_p and la_n drop on m4 beside the latch, run below its nfet row, where only avss drops are
+    crossed, and rise to short stubs at Min1 and Min2.
+  - Input switches: the track stack mirrors about the gate pair (cn, cn_b, topp, gp, gn, topn, sh,
+    sh_b from the bottom), so only the drops of the falling controls cross the gates, each over both.
+
+Nominal offset on the extracted core, `signoff sim signoff/hokan.toml offset --corner CORNER
+--samples 0`:
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset before (mV) | -0.23 | | | -0.48 |
+| offset now (mV) | -0.016 | -0.016 | -0.016 | -0.047 |
+
+The bisection bracket is 0.031 mV. Moving the la_n run below the latch 1.6 um further from la_p
+left la_n 0.34 fF heavier and shifted the offset by +0.1 mV at every corner, so the runs stay at
+1.6 um. Wire capacitance per net from the extracted netlist (build/signoff/comparator/netlists/
+comparator.spice, capacitors summed per net):
+
+| Net pair | p side (fF) | n side (fF) |
+|---|---|---|
+| topp, topn | 4.15 | 6.02 |
+| gp, gn | 37.5 | 35.7 |
+| pa_p, pa_n | 24.2 | 22.1 |
+| la_p, la_n | 11.41 | 11.45 |
+| dp, dn | 5.47 | 5.46 |
+| xp, xn | 14.10 | 14.13 |
+
+topn carries more than topp because its port track runs the length of the switch block to the left
+edge. pa_n carries less than pa_p because it runs on its own bridge over row a (next note).
+
+## Preamplifier output pole on the drawn core
+
+- Seen: the time constant of preamplifier and isolation stage on the extracted core is 1.72 ns at
+  ss_hot against the row's 1.15 ns and the schematic's 1.09 ns. `signoff sim signoff/hokan.toml
+  noise` stops on this branch with "unknown subckt ... strongarm_latch", because the bench's own latch
+  copy is not in the deck; the figures below come from its deck with build/xschem/strongarm_latch.spice
+  appended, run by hand.
+- Cause: with every extracted capacitor deleted the core reads 0.93 ns at ss_hot. Deleting those of
+  pa_p and pa_n alone gives 1.32 ns, those of la_p and la_n 1.40 ns, and those of gp and gn 1.59 ns.
+  Of the pa load, the coupling between pa_p and pa_n is worth 0.11 ns, pa to gate 0.11 ns and pa to
+  ground 0.14 ns. Most of it sits in the pair rows and in the interleaved load heads, which the
+  matching requires.
+- Attempt: pa_n runs on to the isolation gates on its own bridge over row a, the pa_p track sits
+  2.4 um above it, and the two bridges between the rows are 1.6 um apart. pa_p and pa_n went from
+  25.3 and 24.9 fF to 24.2 and 22.1 fF, and tau from 1.72 to 1.70 ns. The la runs below the latch
+  raised la_p and la_n from 11.0 and 10.2 fF to 11.4 fF each.
+- Still open: the row fails by 0.57 ns at ss_hot and by 0.44 ns at ss_cold. The estimate of 6 fF of
+  wire on each pair output cannot be drawn with this pair, and the schematic is frozen.
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tau (ns) | 1.379 | 1.716 | 1.592 | 1.092 |
+| noise, .noise estimate (mV) | 0.160 | 0.176 | 0.114 | 0.129 |
+| gain to the latch input | 28.3 | 29.1 | 43.3 | 29.4 |
+
+## Planted faults on the mirrored layout
+
+- Seen: with the latch tracks mirrored and the la runs moved below the latch, neither patch under
+  tests/faults/ matched the script any more.
+- Fix: latch_on_preamp.patch now feeds the runs below the latch from the pa tracks at the isolation
+  gate drops, and pa_n crosses on its own level, so la_p and la_n end where they leave the isolation
+  stage. latch_clock_beside_preamp_output.patch brings the clock down beside the pa_p rise for 22 um
+  (2.7 fF to pa_p, 0.2 fF to pa_n) and runs it below the avss rail, clear of the latch input runs.
+  Both pass DRC, LVS and extraction (`signoff run signoff/comparator.toml --only drc,lvs,pex` in a
+  patched copy).
+
+Extracted core, `signoff sim signoff/hokan.toml BENCH --corner CORNER --samples 0`:
+
+| Build | offset tt (mV) | offset ff_cold (mV) | kickback tt (mV) | kickback ff_cold (mV) |
+|---|---|---|---|---|
+| as drawn | -0.016 | -0.047 | 0.124 | 0.248 |
+| latch_on_preamp | -1.047 | -1.359 | 1.338 | 2.411 |
+| latch_clock_beside_preamp_output | -2.578 | -2.672 | no value | no value |
+
+With the clock fault the kickback deck decides the same way for both of its inputs, so it gives no
+figure. The offset row catches that fault at both corners.
 
 ## Offset bench reading every threshold out of range
 
