@@ -420,7 +420,7 @@ text ibias $rb_x [dict get $mb drain] m2
 text nbias [expr {($rx2 + $mx1) / 2.0}] $ygate m1
 
 # PREAMPLIFIER LOADS
-# pa_n runs on from its bridge over row a, pa_p and avdd take tracks above it. The pitch is 1.6 um
+# pa_n runs on from its bridge over row a, pa_p and avdd take tracks above it. The pitch is 2.4 um
 # because the coupling between pa_p and pa_n counts twice in the output pole.
 set yup [dict get $rowa up]
 set ypa_n $yup
