@@ -26,6 +26,7 @@ load $top
 set cells {}
 
 proc um {v} { return [format %.3fum $v] }
+proc ongrid {v} { return [expr {round($v * 200) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
@@ -170,13 +171,15 @@ proc fingers {kind x y w l nf} {
 # Straight segments side by side; pattern letters A and B are the two resistors, D a dummy on avss.
 # Each resistor's segments are joined in series, alternately at the top and the bottom, so that with
 # an even count both ends come out at the bottom, where exits drop on m2 below the guard ring.
+# A segment length such as 13.7125 um puts the joins off the 5 nm grid, where a via box shrinks to
+# 0.255 um and via1_draw leaves it empty, so the join heights are snapped to the grid.
 proc resrow {x y w l pattern} {
     set n [string length $pattern]
     set box [place sky130_fd_pr__res_high_po_0p35 $x $y [list w $w l $l nx $n viagb 100 viagt 100]]
     lassign $box x1 y1 x2 y2
     set pitch [expr {$w + 0.48}]
-    set top [expr {$y + $l / 2.0 + 1.0}]
-    set bottom [expr {$y - $l / 2.0 - 1.0}]
+    set top [ongrid [expr {$y + $l / 2.0 + 1.0}]]
+    set bottom [ongrid [expr {$y - $l / 2.0 - 1.0}]]
     set half [expr {$w / 2.0 - 0.05}]
     foreach letter {A B} { set at($letter) {} }
     for {set i 0} {$i < $n} {incr i} {
@@ -346,7 +349,7 @@ set pair_x [expr {$sw_x + [width 1.4 $switch_columns] + 4.0 - [lindex $pair_box 
 set pair_y 40.0
 set rowa [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $pair_y $pair_wf $pair_l $pair_pattern A A]
 lassign [dict get $rowa box] x1 y1 x2 y2
-set rowb_y [expr {$pair_y - ($y2 - $y1) - 1.8}]
+set rowb_y [expr {$pair_y - ($y2 - $y1) - 2.6}]
 set rowb [ccrow sky130_fd_pr__nfet_01v8_lvt $pair_x $rowb_y $pair_wf $pair_l [string map {A B B A} $pair_pattern] A B]
 set pl [dict get $rowa left]
 set pr [dict get $rowa right]
@@ -417,16 +420,17 @@ text ibias $rb_x [dict get $mb drain] m2
 text nbias [expr {($rx2 + $mx1) / 2.0}] $ygate m1
 
 # PREAMPLIFIER LOADS
-# Tracks between the loads and row a, from the bottom: pa_p, pa_n, avdd.
+# pa_n runs on from its bridge over row a, pa_p and avdd take tracks above it. The pitch is 2.4 um
+# because the coupling between pa_p and pa_n counts twice in the output pole.
 set yup [dict get $rowa up]
-set ypa_p [expr {$yup + 1.0}]
-set ypa_n [expr {$yup + 1.8}]
-set yvdd [expr {$yup + 2.6}]
-set res_bottom [expr {$yup + 3.4}]
+set ypa_n $yup
+set ypa_p [expr {$yup + 2.4}]
+set yvdd [expr {$yup + 4.0}]
+set res_bottom [expr {$yup + 4.8}]
 proc loads {x bottom w l segments} {
     set seg [expr {double($l) / $segments}]
     set pattern D[string repeat ABBA [expr {$segments / 2}]]D
-    return [resrow $x [expr {$bottom + $seg / 2.0 + 2.95}] $w $seg $pattern]
+    return [resrow $x [ongrid [expr {$bottom + $seg / 2.0 + 2.95}]] $w $seg $pattern]
 }
 set pload [loads $pair_x $res_bottom $pload_w $pload_l $pload_seg]
 lassign [dict get $pload exits] ra_first ra_last rb_first rb_last
@@ -441,7 +445,7 @@ rect li [expr {$lx1 + 0.25}] [expr {$y2 - 0.25}] [expr {$lx1 + 0.75}] [expr {$ly
 # pair outputs rise on m4 through both of their bridges
 set xrise_p [expr {$pair_x - 1.0}]
 set xrise_n [expr {$pair_x + 1.0}]
-foreach xx [list $xrise_p $xrise_n] ylist [list [list [dict get $rowb down] [dict get $rowa down] $ypa_p] [list [dict get $rowb up] $yup $ypa_n]] {
+foreach xx [list $xrise_p $xrise_n] ylist [list [list [dict get $rowb down] [dict get $rowa down] $ypa_p] [list [dict get $rowb up] $yup]] {
     foreach yy $ylist { via3 $xx $yy }
     rect m4 [expr {$xx - 0.165}] [lindex $ylist 0] [expr {$xx + 0.165}] [lindex $ylist end]
 }
@@ -477,9 +481,9 @@ foreach yy [list [dict get $isorow tail] [dict get $it drain]] xx [list $il [dic
 }
 rect m3 [expr {$xtail2 - 0.2}] [dict get $it drain] [expr {$xtail2 + 0.2}] [dict get $isorow tail]
 
-# gates from the pa tracks on the left
-set xg_p [expr {$il - 2.4}]
-set xg_n [expr {$il - 1.4}]
+# gates from the pa tracks on the left, the lower track ending first
+set xg_n [expr {$il - 2.4}]
+set xg_p [expr {$il - 1.4}]
 hwire $ypa_p $xrise_p $xg_p
 hwire $ypa_n $xrise_n $xg_n
 foreach xx [list $xg_p $xg_n] yy [list [dict get $isorow gtop] [dict get $isorow gbottom]] ytrack [list $ypa_p $ypa_n] {
@@ -496,6 +500,8 @@ foreach xe [list $ia_first $ib_first] { vwire $xe [dict get $iload bottom] $yvdd
 rect li [expr {$kx1 + 0.25}] [expr {$jy2 - 0.25}] [expr {$kx1 + 0.75}] [expr {$ky1 + 0.25}]
 hwire $yvdd $ra_first $ib_first
 
+set latch_x [expr {max($xitail, $kx2) + 3.5}]
+
 # la_n leaves on the A bridge over the row, la_p on the B bridge under it and an m4 hop at the right
 set yla_n [dict get $isorow up]
 set yla_p [expr {$yla_n + 1.6}]
@@ -503,24 +509,26 @@ vwire $ia_last [dict get $iload bottom] $yla_n
 via2 $ia_last $yla_n
 vwire $ib_last [dict get $iload bottom] $yla_p
 via2 $ib_last $yla_p
-hwire $yla_n [lindex [dict get $isorow upx] end] $ia_last
+hwire $yla_n [lindex [dict get $isorow upx] end] [expr {$latch_x - 2.2}]
 hwire [dict get $isorow down] [lindex [dict get $isorow downx] end] $xitail
-hwire $yla_p $ib_last $xitail
+hwire $yla_p $ib_last [expr {$latch_x - 1.2}]
 foreach yy [list [dict get $isorow down] $yla_p] { via3 $xitail $yy }
 rect m4 [expr {$xitail - 0.165}] [dict get $isorow down] [expr {$xitail + 0.165}] $yla_p
 
 # INPUT SWITCHES
 # nfet_03v3_nvt row below its channel, pfet_01v8_lvt row above; gp on the left device, gn on the right
 set ygn [expr {([dict get $rowa gbottom] + [dict get $rowb gtop]) / 2.0}]
-set ysw_low [expr {$ygn - 6 * 0.8}]
-set ysw_high [expr {$ygn + 3 * 0.8}]
+set ysw_low [expr {$ygn - 5 * 0.8}]
+set ysw_high [expr {$ygn + 4 * 0.8}]
 set sw_yn [expr {$ysw_low - 0.8 - [lindex [lindex [devcell $nvt [list w $cn_w l $cn_l nf 1 viagb 100]] 1] 3] - 0.4}]
 set sw_yp [expr {$ysw_high + 0.8 - [lindex [lindex [devcell $plvt [list w $cp_w l $cp_l nf 1 viagt 100]] 1] 1] + 0.4}]
 columns $sw_x $sw_yp $sw_yn 1.4 $switch_columns
-# The switch controls take the outer tracks, one track clear of topp, topn, gp and gn.
+# The stack mirrors about the middle of gp and gn, with cn and cn_b below and sh and sh_b above. Only
+# the drops of cn_b and sh cross the gate tracks, each over both gates, so the edges that open the
+# short and close the connect switches put the same charge on gp and gn.
 set ygp [expr {$ygn - 0.8}]
-tracks [list cn $ysw_low sh [expr {$ysw_low + 0.8}] topp [expr {$ygn - 2.4}] topn [expr {$ygn - 1.6}] \
-    gp $ygp gn $ygn sh_b [expr {$ysw_high - 0.8}] cn_b $ysw_high]
+tracks [list cn $ysw_low cn_b [expr {$ysw_low + 0.8}] topp [expr {$ygn - 1.6}] gp $ygp gn $ygn \
+    topn [expr {$ygn + 0.8}] sh [expr {$ysw_high - 0.8}] sh_b $ysw_high]
 set xjog [expr {$xgp - 0.8}]
 hwire $ygp $sw_x $xgp
 hwire $ygn $sw_x $xjog
@@ -562,19 +570,58 @@ set latch_columns [concat [lreverse $half_side] [list [list {} [list $nfet $tail
     [list [list [list $pfet $ck1p_w $lmin clk_b clk avdd 0] [list $nfet $ck1n_w $lmin clk_b clk avss 0]] \
           [list [list $pfet $ck2p_w $lmin clk_i clk_b avdd 0] [list $nfet $ck2n_w $lmin clk_i clk_b avss 0]]]]
 set latch_nets {la_n la_p ts dp dn xp xn setp setn outn outp pa pb clk_i clk_b clk}
-set latch_x [expr {max($xitail, $kx2) + 3.5}]
 set latch_yn [expr {$yla_n - 0.6 - 0.35 - [tallest $latch_columns 1]}]
 set ytop [expr {$yla_n + 0.8 * ([llength $latch_nets] + 1)}]
 set latch_yp [expr {$ytop + 0.6 + 0.35 + [tallest $latch_columns 0]}]
 set latch_end [columns $latch_x $latch_yp $latch_yn 1.4 $latch_columns]
-lappend pins [list la_n $ia_last $yla_n] [list la_p $ib_last $yla_p]
-# la_n and la_p keep a free track between them and another above them
-set ylist [list la_n $yla_n la_p $yla_p]
-foreach net [lrange $latch_nets 2 end] { lappend ylist $net [expr {$yla_p + 0.8 * [llength $ylist] / 2}] }
-tracks $ylist
+# LATCH TRACKS
+# Mirrored nets that stay in their own half share a height. xp, xn, outn and outp reach across the
+# axis, so each pair swaps heights at the tail: one net steps up on m2 at the tail's drain, the
+# other crosses over on m4 to the tail's source side. Both halves then see the same neighbours.
+proc pinx {net xmin} {
+    global pins
+    set xs {}
+    foreach pin $pins { if {[lindex $pin 0] eq $net && [lindex $pin 1] > $xmin} { lappend xs [lindex $pin 1] } }
+    return [lsort -real $xs]
+}
+set xaxis [expr {([lindex [pinx la_p $latch_x] 0] + [lindex [pinx la_n $latch_x] 0]) / 2.0}]
+set xstep [lindex [pinx ts $latch_x] 1]
+set xover [expr {2 * $xaxis - $xstep}]
+set ts_y [expr {$yla_p + 1.6}]
+foreach {name step} {d 2.4 x 3.2 set 4.8 out 5.6 nor 7.2 clk_i 8.0 clk_b 8.8 clk 9.6} { set y($name) [expr {$yla_p + $step}] }
+tracks [list la_n $yla_n la_p $yla_n ts $ts_y dp $y(d) dn $y(d) setp $y(set) setn $y(set) pa $y(nor) pb $y(nor) \
+    clk_i $y(clk_i) clk_b $y(clk_b) clk $y(clk)]
+foreach {up over low} [list xp xn $y(x) outn outp $y(out)] {
+    set high [expr {$low + 0.8}]
+    tracks [list $up $low $over $high] -1e9 $xaxis
+    hwire $low [lindex [dict get $spans $up] 1] $xstep
+    hwire $high [lindex [dict get $spans $over] 1] [expr {$xstep - 0.8}]
+    tracks [list $up $high $over $low] $xaxis 1e9
+    hwire $high $xstep [lindex [dict get $spans $up] 0]
+    hwire $low $xover [lindex [dict get $spans $over] 0]
+    via2 $xstep $low
+    via2 $xstep $high
+    vwire $xstep $low $high
+    via3 [expr {$xstep - 0.8}] $high
+    via3 $xover $low
+    rect m4 [expr {$xstep - 0.965}] [expr {$high - 0.165}] [expr {$xover + 0.165}] [expr {$high + 0.165}]
+    rect m4 [expr {$xover - 0.165}] $low [expr {$xover + 0.165}] [expr {$high + 0.165}]
+}
 
-# la_p runs on to Min2's gate, so that both inputs cross the same drops from ts and clk_i
-hwire $yla_p [lindex [dict get $spans la_p] 1] [lindex [dict get $spans la_n] 1]
+# LATCH INPUTS
+# Both inputs leave the isolation stage on m3, drop on m4 to runs below the latch nfet row and rise
+# to their stubs at Min1 and Min2. Tracks in the channel would cross the drops of one half only.
+set ybelow [expr {$latch_yn - [tallest $latch_columns 1]}]
+foreach net {la_n la_p} xdrop [list [expr {$latch_x - 2.2}] [expr {$latch_x - 1.2}]] \
+        ytrack [list $yla_n $yla_p] yrun [list [expr {$ybelow - 2.6}] [expr {$ybelow - 1.0}]] {
+    set xgate [lindex [dict get $spans $net] 0]
+    via3 $xdrop $ytrack
+    hwire $yla_n [expr {$xgate - 0.4}] [expr {$xgate + 0.4}]
+    via3 $xgate $yla_n
+    rect m4 [expr {$xdrop - 0.165}] [expr {$yrun - 0.165}] [expr {$xdrop + 0.165}] $ytrack
+    rect m4 [expr {$xdrop - 0.165}] [expr {$yrun - 0.165}] [expr {$xgate + 0.165}] [expr {$yrun + 0.165}]
+    rect m4 [expr {$xgate - 0.165}] [expr {$yrun - 0.165}] [expr {$xgate + 0.165}] $yla_n
+}
 
 # SUPPLIES
 # avdd: the loads' track, the switches' pfets and a latch rail above its pfets. avss: one rail
@@ -599,10 +646,8 @@ foreach net {clk outp outn} {
     hwire $yy $xb $latch_end
     text $net $latch_end $yy m3
 }
-foreach net {la_p la_n} {
-    lassign [dict get $spans $net] xa xb yy
-    text $net $xb $yy m3
-}
+text la_p [expr {$latch_x - 1.8}] $yla_p m3
+text la_n [expr {$latch_x - 2.8}] $yla_n m3
 text pa_p [expr {$xrise_p + 0.5}] $ypa_p m3
 text pa_n [expr {$xrise_n + 0.5}] $ypa_n m3
 
