@@ -410,3 +410,38 @@ other three corners, `track_order` 172 ps at ff_cold and 1378 ps at ss_hot, `sin
 - Still open: at the cap-low corners the margin is about 0.02% (ff, 85 C, 1.62 V). What is left is
   mostly the NMOS junction, the wires and the connect switches, with some NMOS channel charge. A
   gate-bootstrapped switch would hold that channel charge constant.
+
+## Settling at the decision on the drawn comparator
+
+- Seen: on the extracted comparator the `noise` bench reads the time constant of preamplifier and
+  isolation stage as 1.38 ns at tt, 1.72 ns at ss_hot and 1.59 ns at ss_cold, against 0.82, 1.09 and
+  1.00 ns on the schematic with the estimated wire loads. The `settling` bench, which samples the
+  ideal transition of code 192 through the sampling network and moves group 6 as the control does,
+  leaves 0.034 LSB at the latch input at the next decision at tt, 0.18 LSB at ss_hot and 0.11 LSB at
+  ss_cold, against the plan's 1/16 LSB (`signoff sim signoff/hokan.toml settling --corner CORNER`,
+  extracted comparator).
+- Cause: the drawn pa_p and pa_n carry about 24 fF of wiring each and la_p and la_n about 11 fF,
+  against the 6 fF and 4 fF of the estimate. Most of the pa wiring lies over the common-centroid rows
+  and the load heads that the matching needs.
+- Attempt 1: preamplifier tail at 8 times the bias diode (80 uA) with 9.8 kohm loads, isolation tail
+  at 4.5 times (45 uA) with 17.2 kohm loads, both at the same voltage drop. Settling 0.034 LSB and
+  tau 1.32 ns at ss_hot, but the offset sigma over 20 samples at tt rose to 1.82 mV, and the
+  comparator draws about 60 uW more.
+- Attempt 2: the preamplifier change of attempt 1 alone. Settling 0.063 LSB and tau 1.50 ns at ss_hot,
+  offset sigma 1.72 mV over 20 samples.
+- Attempt 3: preamplifier tail at 9 times the diode (90 uA) with 8.73 kohm loads. Settling 0.042 LSB
+  and tau 1.43 ns at ss_hot, offset sigma 1.33 mV over 20 samples and 1.44 mV over 100, against
+  1.12 mV over 100 for the drawn design as kept.
+- Two more runs on tau alone: attempt 1 with the isolation tail at 6 times the diode and 12.9 kohm
+  loads read 1.24 ns, and attempt 1 with the preamplifier at 10 times the diode and 7.8 kohm loads
+  read 1.19 ns at ss_hot. Both together would bring the converter to about 400 uW.
+- Each attempt was drawn (the size table of layout/comparator.tcl), passed DRC and LVS, and ran on
+  the extracted core. Note that every change of finger count reorders the extracted devices, and with
+  them the mismatch draws, so a 20-sample sigma moves by its own sampling spread (about 16%); the
+  100-sample runs are the ones to compare.
+- Still open: the comparator is kept as frozen, because its offset (1.11 mV over the row's 20 samples,
+  1.12 mV over 100) is the figure that the DC inputs depend on. More gain-bandwidth costs offset
+  through the isolation stage's larger share, or power. The rows `comparator_settling` and
+  `decision_settling` stand in signoff/pending with these figures. The eight DC inputs read exactly
+  at every corner on the extracted comparator, and the model will take the settling residue from
+  this bench.
