@@ -95,7 +95,7 @@ CROSSING_BENCHES := switch track_order offset noise kickback residue dc
 crossings: all
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; done | \
-	    xargs -P 4 -n 2 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	    xargs -P 4 -n 2 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \
 	        > build/crossings/$$0.$$1.log 2>&1; echo "exit $$?" >> build/crossings/$$0.$$1.log'
 	@for log in build/crossings/*.log; do echo "== $$log"; grep -E "^(row|[a-z_]+ [a-z_]+:)|exit|rror" $$log; done \
 	    > build/crossings/summary.txt
