@@ -8,10 +8,11 @@ vdvdd dvdd_s 0 {vdd}
 rdvdd dvdd_s dvdd 1
 
 * REFERENCES
-* Vr = 0.6090 V, set once from the gain of the residue bench at tt and the same at every corner.
-vrefp refp_s 0 {1.2045 + 0}
+* Vr = 0.6097 V, set once from the gain of the residue bench at tt with the extracted comparator, and
+* the same at every corner.
+vrefp refp_s 0 {1.20485 + 0}
 rrefp refp_s vrefp 100
-vrefn refn_s 0 {0.5955 + 0}
+vrefn refn_s 0 {0.59515 + 0}
 rrefn refn_s vrefn 100
 
 * BIAS

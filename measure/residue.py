@@ -17,9 +17,9 @@ SCALE_GROUP_LSB = 8
 SCALE_AFTER = 30e-9
 PLATE_LSB_RANGE = (2e-3, 6e-3)  # V a LSB at the plates, a bound for a sane record
 
-# Gain at tt with Vr set from it (vrefp 1.2045 V, vrefn 0.5955 V), schematic:
+# Gain at tt with Vr set from it (vrefp 1.20485 V, vrefn 0.59515 V), extracted comparator:
 # `signoff sim signoff/hokan.toml residue --corner tt`
-GAIN_TT = 0.999947
+GAIN_TT = 0.99995
 
 
 def plate_difference(columns, t):
