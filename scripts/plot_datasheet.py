@@ -37,7 +37,7 @@ def spectrum(run, out):
     ax.plot(freq, db, drawstyle="steps-mid", lw=1)
     ax.set_ylim(-90, 5)
     save(fig, ax, "frequency (MHz)", "dB relative to the tone",
-         f"{len(codes)} conversions at tt, schematic: ENOB {figures['enob']:.2f} bit, "
+         f"{len(codes)} conversions at tt, extracted comparator: ENOB {figures['enob']:.2f} bit, "
          f"SFDR {figures['sfdr_dbc']:.1f} dBc", out / "sine_spectrum_tt.png")
 
 
@@ -56,7 +56,7 @@ def offsets(run, out):
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     ax.hist(values, bins=np.arange(-6.2, 6.3, 0.4), edgecolor="black", lw=0.5)
     save(fig, ax, "offset at the converter input (mV)", "samples",
-         f"comparator offset, {len(values)} mismatch samples at tt, schematic: sigma {sigma:.2f} mV",
+         f"comparator offset, {len(values)} mismatch samples at tt, extracted: sigma {sigma:.2f} mV",
          out / "offset_tt.png")
 
 

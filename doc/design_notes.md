@@ -307,8 +307,11 @@ Final figures on the schematic, from `signoff sim signoff/hokan.toml noise headr
 | latch input common mode (V) | 1.406 | 1.172 | 1.202 | 1.646 |
 | latch decision, 0.2 mV input (ns) | 0.57 | 0.86 | 0.90 | 0.41 |
 
-Over 100 samples at tt (`make offset_mismatch`, run by hand with `-j 3`, about 12 minutes) the sigma
-is 1.21 mV, between -4.14 and +2.80 mV. The nominal offset sits inside the 0.031 mV bracket at every corner, so the corners do not move the
+Over 100 samples at tt on the schematic (`signoff sim signoff/hokan.toml offset --corner tt --samples
+100 -j 3`, about 12 minutes) the sigma is 1.21 mV, between -4.14 and +2.80 mV. On the extracted
+comparator, after the layout's mirrored routing, the same run (`make offset100`, here with `-j 8`,
+about 4 minutes) reads a sigma of 1.12 mV over 100 samples, between -3.33 and +2.30 mV, and the
+row's 20 samples read 1.11 mV. The nominal offset sits inside the 0.031 mV bracket at every corner, so the corners do not move the
 mean. At the crossing ff, 85 C, 1.62 V with low passives (`--corner ff_cold --at temp=85 --at
 vdd=1.62`) the nominal offset is -0.016 mV, noise 0.289 mV, tau 0.70 ns and headroom 202 mV.
 
