@@ -136,8 +136,10 @@ them and come from the schematic unless said otherwise.
 - Cause: the bench instantiates strongarm_latch on its own, which the comparator configuration does
   not provide, and it then reads device parameters of the schematic (@m.xdut.xpreamp...), which
   extraction renumbers.
-- Still open: the bench is to probe ports and labelled nets only. comparator:spec:noise stands in
-  signoff/pending until then.
+- Fix: the bench probes only ports and the labelled nets pa_p, pa_n, la_p and la_n, and includes the
+  latch schematic itself for the copy that gives the latch term (see "Noise and headroom on the
+  drawn comparator"). `signoff run signoff/comparator.toml` then reads 0.176 mV at ss_hot on the
+  extracted core.
 
 ## Isolation loads open at the frozen resistor sizes
 
