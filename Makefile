@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cdac sample_switch track_timing preamp isolation_stage strongarm_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated control tester logic flow layout lvs unit signoff test sine datasheet layout_plot clean crossings offset100
+.PHONY: all netlists generated control tester logic flow layout lvs unit signoff test sine datasheet layout_plot clean crossings offset100 wires sine_long
 all: generated netlists control tester layout lvs
 
 # NETLISTS
@@ -19,21 +19,39 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-# COMPARATOR LAYOUT
+# LAYOUT
+# One script a drawn block. Each writes build/layout/BLOCK.gds and its log beside it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/comparator.gds
+DRAWN := comparator cdac sample_switch track_timing hokan_analog
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
-# The schematic that LVS compares the layout with: the three blocks and the comparator above them.
-lvs: build/lvs/comparator.spice
+# The DAC's site map comes from its schematic generator.
+build/layout/cdac.gds: cells/cdac.py
+
+# The analog core places the leaves from their boxes and labels.
+LEAVES := cdac sample_switch track_timing comparator
+build/layout/%.pins: build/layout/%.gds scripts/pins.py
+	$${PYTHON_EXE:-$(PYTHON)} scripts/pins.py $< $@
+
+build/layout/hokan_analog.gds: $(LEAVES:%=build/layout/%.gds) $(LEAVES:%=build/layout/%.pins)
+
+# The schematics that LVS compares the layouts with. The analog core's leaves go in beneath it, and its
+# estimated wires come out, because the drawn core has the wires themselves.
+lvs: build/lvs/comparator.spice build/lvs/hokan_analog.spice
 
 build/lvs/comparator.spice: build/xschem/preamp.spice build/xschem/isolation_stage.spice build/xschem/strongarm_latch.spice netlist/comparator.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
+
+CORE_LEAVES := build/xschem/cdac.spice build/xschem/sample_switch.spice build/xschem/track_timing.spice build/lvs/comparator.spice
+build/lvs/hokan_analog.spice: $(CORE_LEAVES) netlist/hokan_analog.spice
+	@mkdir -p build/lvs
+	{ cat $(CORE_LEAVES); grep -v adc_wires netlist/hokan_analog.spice; } > $@
 
 # GENERATED SCHEMATICS
 # A committed schematic written by a script must be exactly what the script writes now.
@@ -85,9 +103,16 @@ flow:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The converter's configuration takes most of the time, so the others run one after another beside it.
 signoff: all
 	@echo "== signoff/pending"; cat signoff/pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@signoff run signoff/hokan.toml > build/logs/hokan.log 2>&1 & converter=$$!; status=0; \
+	for config in $(filter-out signoff/hokan.toml,$(CONFIGS)); do \
+	    echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	wait $$converter || status=1; \
+	echo "== signoff run signoff/hokan.toml"; cat build/logs/hokan.log; exit $$status
 
 test: unit signoff
 
@@ -97,12 +122,34 @@ sine: all
 	signoff sim signoff/hokan.toml sine --corner tt
 	@echo "codes:"; tr '\n' ' ' < build/signoff/hokan.sim.sine/spec/sine/tt/sine_codes.txt; echo
 
+# LONG SINE
+# 256 conversions on transistors at three corners, outside CI (about an hour each, run side by side).
+SINE_LONG_CORNERS := tt ss_hot ff_cold
+sine_long: all
+	@mkdir -p build/sine_long
+	@for corner in $(SINE_LONG_CORNERS); do echo $$corner; done | \
+	    xargs -P 3 -I{} sh -c 'signoff sim sweeps/sine_long.toml sine_long --corner {} --out build/sine_long/{} \
+	        > build/sine_long/{}.log 2>&1; echo "{}: exit $$?"'
+	@for corner in $(SINE_LONG_CORNERS); do grep -h "^sine_long $$corner" build/sine_long/$$corner.log || echo "$$corner: no result"; done \
+	    | tee build/sine_long/summary.txt
+
 clean:
 	rm -rf build
 
+# CORE WIRES
+# The leaves and the core are extracted by signoff, and the wiring between the leaves is what the core adds.
+wires: layout lvs
+	signoff extract signoff/hokan.toml cdac sample_switch track_timing comparator
+	signoff extract signoff/hokan_core.toml hokan_analog
+	$(PYTHON) scripts/core_wires.py build/extracted
+
 # LAYOUT PLOT
-layout_plot: build/layout/comparator.gds
-	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py $< doc/plots/comparator_layout.png
+layout_plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png pair
+	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py build/layout/cdac.gds doc/plots/cdac_layout.png groups
+	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py build/layout/sample_switch.gds doc/plots/sample_switch_layout.png
+	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py build/layout/track_timing.gds doc/plots/track_timing_layout.png
+	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py build/layout/hokan_analog.gds doc/plots/hokan_analog_layout.png
 
 # DATASHEET PLOTS
 # Written from the records of the last `signoff run signoff/hokan.toml`.

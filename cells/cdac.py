@@ -142,6 +142,11 @@ def symbol():
 
 
 if __name__ == "__main__":
+    # site map, read by layout/cdac.tcl
+    if sys.argv[1:] == ["--sites"]:
+        for unit in plan():
+            print("%s %s %d %d" % unit)
+        sys.exit(0)
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     (folder / "cdac.sch").write_text(schematic())
     (folder / "cdac.sym").write_text(symbol())

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with concrete
 cases worked by hand and no simulation. A second reading of the plan added cases 9 and 10, and a
 reading of the first converter on transistors, with its corner results, added cases 11 to 13. Case 14
-came from reading the control's timing while tester mode was built, and case 15 from the routed
-control's timing. Each fault
+came from reading the control's timing while tester mode was built, case 15 from the routed
+control's timing, and case 16 from a review of the plan for drawing the DAC. Each fault
 below is listed with its severity, the fix taken into the design, and the run that covers it.
 
 .. list-table::
@@ -156,3 +156,18 @@ below is listed with its severity, the fix taken into the design, and the run th
      - ``settling`` bench with the routed control's delay per corner (row ``decision_settling``);
        ``servo_vs_ramp`` from the model, which takes that residue; ``setup_slack`` from the ``flow``
        bench; ``logic_bench``, which checks the 16 ns from the end of tracking to the first decision.
+   * - 16
+     - high
+     - The plan drew the DAC's top plate as met4 over the whole array. At the 3.78 um minimum pitch the
+       array is 60.5 um a side with 1.2 um gaps, and a met4 sheet adds about 16.5 fF to substrate over
+       the gaps and 12.9 fF along its edge to the dummies, about 0.95% of C_T. Full scale would move by
+       about +0.42% at ss_cold and -0.41% at ff_cold, outside ±0.35%, and every bottom-plate line
+       crossing a gap under the sheet would couple about 57 aF to the top plate.
+     - The top plate is met4 straps over the units' capm only, with no dummy metal within 3 um of it.
+       Bottom-plate lines run in met2 under the bottom plates that shield them and cross the gaps at
+       right angles. The array's top plate and its runs are budgeted at 10 fF a side and checked on
+       the extracted DAC before assembly.
+     - ``dac_step`` bench on the extracted array (row ``dac_step_error``; the top plate's capacitance
+       to avss and its largest coupling to a switching net, printed); row ``top_plate_load``;
+       ``full_scale`` at every corner on the extracted leaves; ``dc_inputs`` on the extracted core
+       (signoff/hokan_core.toml); the planted DAC fault of signoff/cdac.toml.

@@ -469,6 +469,7 @@ hwire $yvss $sw_x $latch_end
 
 # LABELS
 text avdd $sw_x $yvdd m3
+text avdd $latch_end $ylvdd m3
 text avss $sw_x $yvss m3
 foreach net {clk outp outn} {
     lassign [dict get $spans $net] xa xb yy

@@ -28,11 +28,12 @@ proc text {name x y layer} {
     label $name c $layer
 }
 
-# One kit generator output per kind and size; devcell returns its name and box about its centre
+# One kit generator output per kind and size; devcell returns its name and box about its centre.
+# Names carry the block's own name, because the analog core reads every block into one library.
 proc devcell {kind params} {
     global cells top
     set params [dict merge [sky130::${kind}_defaults] $params]
-    set name [string map {. p} [join [list [string range $kind 13 end] {*}[dict values [dict filter $params key w l nf nx viag*]]] _]]
+    set name [string map {. p} [join [list $top[string range $kind 13 end] {*}[dict values [dict filter $params key w l nf nx viag*]]] _]]
     if {[lsearch $cells $name] < 0} {
         lappend cells $name
         load $name

@@ -32,3 +32,16 @@ def sine_figures(codes, signal_bin):
     spur = rest.max()
     sfdr = 10 * math.log10(signal / spur) if spur > 0 else math.inf
     return {"sndr_db": sndr, "enob": (sndr - 1.76) / 6.02, "sfdr_dbc": sfdr}
+
+
+def harmonics(codes, signal_bin, orders=(2, 3, 4, 5)):
+    """Each harmonic's power against the signal in dBc, folded into the first Nyquist zone."""
+    power = power_spectrum(codes)
+    count = len(codes)
+    levels = {}
+    for order in orders:
+        place = (order * signal_bin) % count
+        place = min(place, count - place)
+        levels[order] = 10 * math.log10(power[place] / power[signal_bin]) if power[place] > 0 else -math.inf
+    return levels
+

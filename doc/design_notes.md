@@ -581,3 +581,48 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
   record past the eighth result and makes the comment true. `dc_inputs` reads 0 LSB at every
   corner and `dc_inputs_mismatch` 1 LSB (sample 15) in the CI run.
 
+
+## Assembling the analog core
+
+- Seen: the first assembly of the four drawn leaves failed LVS with the track timing's avdd and
+  trk_in each in two pieces, and DRC found nwell, implant and diffusion errors inside the timing.
+- Cause: every leaf script names its kit devices by kind and size only, so the DAC, the comparator
+  and the timing each wrote cells such as the 0.5/0.15 um nfet under one name with different
+  contents. Reading the four GDS files into one library kept the first definition of each.
+- Fix: layout/draw.tcl puts the block's own name in front of every device cell name.
+- Seen: after that, three of the core's via3 stacks were missing, which left the timing's avdd open.
+- Cause: the timing was centred between the DACs at a coordinate 2.5 nm off the 5 nm grid, and the
+  kit's via procedure refuses a box that snaps to 0.315 um.
+- Fix: layout/hokan_analog.tcl snaps every placement and via to the grid.
+- Seen: vrefp and vrefn shorted in the first LVS of the core. The DAC carries each reference's label
+  twice, at its west edge and on its channel track, and the ring wire left from the channel-track
+  label across the other reference's track.
+- Fix: the core takes each supply of a leaf from its label nearest the edge that faces the ring. The
+  comparator gained a second avdd label on its latch rail, which is the one that reaches its south
+  edge.
+- Seen: the extracted core coupled 0.84 fF from cn_b and 0.31 fF from cn to topn, against 0.1 fF in
+  the plan's budget for a switching net, because the cn and cn_b jogs from the timing to the
+  comparator ran 4 um above the topn run for about 40 um.
+- Fix: the cn jogs ride 4 um higher than the sh jogs, which brought both under 0.02 fF. What remains
+  (0.08 to 0.17 fF from each of sh, sh_b, cn and cn_b on the side where it crosses a top-plate run
+  next to the comparator's pins) comes from the comparator's pin order, in which topp and topn sit
+  between the cn and sh pins, so every top-plate run has to cross two of them.
+
+## Settling time constant out of reach with the kept offset
+
+- The row `comparator_settling` asks for tau at most 1.15 ns. On the extracted comparator it reads
+  1.72 ns at ss_hot, 1.59 ns at ss_cold and 1.38 ns at tt. With every extracted capacitor removed the
+  core reads 0.93 ns at ss_hot, and those of pa_p and pa_n alone are worth 0.40 ns of the 0.79 ns.
+  That wiring lies over the common-centroid pair rows and the interleaved load heads that the offset
+  needs, and moving the pa_n bridge took only 0.02 ns off.
+- At a fixed load, tau follows the load resistance, so 1.15 ns at ss_hot needs about a third less
+  resistance at the same drop, and so about 1.5 times the preamplifier current. The preamplifier's
+  gain then falls as one over the square root of its current, and the isolation stage's offset
+  referred to the input rises with it. The three recorded attempts (80 and 45 uA tails, 80 uA alone,
+  90 uA) read tau 1.32, 1.50 and 1.43 ns at ss_hot with offset sigma 1.82, 1.72 and 1.44 mV (the last
+  over 100 samples), against 1.4 mV for the row `comparator_offset` and 1.12 mV as kept. Each attempt
+  that gains time constant loses the offset row, and the one with both near their limits also adds
+  about 60 uW.
+- The figure that the time constant stands for is met: the residue at the decision after the largest
+  DAC step (`decision_settling`) is within 1/16 LSB at every corner with the 16 ns low phase. The row
+  stays on the pending list with out_of_reach and its three records, at its best figure.
