@@ -2,6 +2,7 @@ Hokan-Monitor agreement_servo: tester-mode servo on the transitions of codes 64,
 .include netlist/wires.spice
 .include netlist/comparator.spice
 .include netlist/control_cosim.spice
+.include netlist/hokan_analog.spice
 .include netlist/hokan_adc.spice
 .include benches/bench_sources.spice
 

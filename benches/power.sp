@@ -2,6 +2,7 @@ Hokan-Monitor power: three conversions with the control as synthesised cells
 .include netlist/wires.spice
 .include netlist/comparator.spice
 .include build/synth/sar_control_gates.spice
+.include netlist/hokan_analog.spice
 .include netlist/hokan_adc.spice
 .include benches/bench_sources.spice
 .include benches/tester_idle.spice

@@ -2,6 +2,7 @@ Hokan-Monitor sine_long: 256 coherent conversions near Nyquist
 .include netlist/wires.spice
 .include netlist/comparator.spice
 .include netlist/control_cosim.spice
+.include netlist/hokan_analog.spice
 .include netlist/hokan_adc.spice
 .include benches/bench_sources.spice
 .include benches/tester_idle.spice

@@ -55,6 +55,18 @@ proc place {kind x y params} {
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
+# Drain and source of a one-finger device leave sideways in m1 to a via1 beyond its box at x1 and x2
+proc sideways {x y l x1 x2} {
+    set sd [expr {$l / 2.0 + 0.145}]
+    set xl [expr {$x1 - 0.35}]
+    set xr [expr {$x2 + 0.35}]
+    rect m1 [expr {$x - $sd - 0.115}] [expr {$y - 0.15}] $xl [expr {$y + 0.15}]
+    rect m1 [expr {$x + $sd + 0.115}] [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+    via1 $xl $y
+    via1 $xr $y
+    return [list $xl $xr]
+}
+
 # SINGLE DEVICES
 # Drain and source leave sideways in m1 at mid-height, the gate towards the channel between the
 # nfet and pfet rows, and the ring's m1 strip on the far side. Each exit ends in a via1.
@@ -66,13 +78,7 @@ proc single {kind x y w l drain gate source {flip 0}} {
     set p [string match *pfet* $kind]
     set box [place $kind $x $y [list w $w l $l nf 1 [expr {$p ? "viagt" : "viagb"}] 100]]
     lassign $box x1 y1 x2 y2
-    set sd [expr {$l / 2.0 + 0.145}]
-    set xl [expr {$x1 - 0.35}]
-    set xr [expr {$x2 + 0.35}]
-    rect m1 [expr {$x - $sd - 0.115}] [expr {$y - 0.15}] $xl [expr {$y + 0.15}]
-    rect m1 [expr {$x + $sd + 0.115}] [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
-    via1 $xl $y
-    via1 $xr $y
+    lassign [sideways $x $y $l $x1 $x2] xl xr
     if {$p} {
         set pad [expr {$y - $w / 2.0 - 0.32}]
         set yg [expr {$y1 - 0.35}]

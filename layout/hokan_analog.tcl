@@ -193,6 +193,23 @@ foreach net {sh_b sh cn cn_b} {
     incr level
 }
 
+# A switch pin leaves on met2 towards the timing to its own column, and rises there on met4 to a
+# met3 line at height y. Returns the columns of both switches.
+proc rise {net column y} {
+    global switch_p switch_n
+    set xs {}
+    foreach switch [list $switch_p $switch_n] dir {1 -1} {
+        lassign [pin $switch $net] sx sy
+        set xcol [expr {$sx + $dir * $column}]
+        hrun m2 $sy $sx $xcol
+        stack $xcol $sy m2 m4
+        vrun m4 $xcol $sy $y
+        stack $xcol $y m3 m4
+        lappend xs $xcol
+    }
+    return $xs
+}
+
 # TRACK SIGNALS
 # trk and trk_b run on met3 over the switches from side to side, and drop on met4 to the timing.
 set trk_level [expr {[lindex [dict get $switch_p box] 3] + 1.0}]
@@ -202,17 +219,7 @@ foreach net {trk trk_b} {
     lassign [pin $timing $net] ax ay
     vrun m4 $ax $ay $ytrk($net)
     stack $ax $ytrk($net) m3 m4
-    set xs [list $ax]
-    set column [expr {$net eq "trk" ? 2.0 : 1.2}]
-    foreach switch [list $switch_p $switch_n] dir {1 -1} {
-        lassign [pin $switch $net] sx sy
-        set xcol [expr {$sx + $dir * $column}]
-        hrun m2 $sy $sx $xcol
-        stack $xcol $sy m2 m4
-        vrun m4 $xcol $sy $ytrk($net)
-        stack $xcol $ytrk($net) m3 m4
-        lappend xs $xcol
-    }
+    set xs [list $ax {*}[rise $net [expr {$net eq "trk" ? 2.0 : 1.2}] $ytrk($net)]]
     hrun m3 $ytrk($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
@@ -267,15 +274,7 @@ foreach net {avss avdd} {
     stack $xo $ry m3 m4
     vrun m4 $xo $ry $ynorth($net)
     stack $xo $ynorth($net) m3 m4
-    set column [expr {$net eq "avss" ? 2.8 : 3.6}]
-    foreach switch [list $switch_p $switch_n] dir {1 -1} {
-        lassign [pin $switch $net] sx sy
-        set xcol [expr {$sx + $dir * $column}]
-        hrun m2 $sy $sx $xcol
-        stack $xcol $sy m2 m4
-        vrun m4 $xcol $sy $ynorth($net)
-        stack $xcol $ynorth($net) m3 m4
-    }
+    rise $net [expr {$net eq "avss" ? 2.8 : 3.6}] $ynorth($net)
 }
 
 # BIAS, CLOCK, OUTPUT AND INPUTS

@@ -53,13 +53,7 @@ rect m1 [expr {$xn - $half_gate}] [expr {$ygate_n - 0.115}] [expr {$xn + $half_g
 
 # MP EXITS
 # Drain and source leave sideways in m1, vin to the west and top to the east.
-set sd [expr {$mp_l / 2.0 + 0.145}]
-set xl [expr {$px1 - 0.35}]
-set xr [expr {$px2 + 0.35}]
-rect m1 [expr {$xp - $sd - 0.115}] [expr {$yp - 0.15}] $xl [expr {$yp + 0.15}]
-rect m1 [expr {$xp + $sd + 0.115}] [expr {$yp - 0.15}] $xr [expr {$yp + 0.15}]
-via1 $xl $yp
-via1 $xr $yp
+lassign [sideways $xp $yp $mp_l $px1 $px2] xl xr
 set ygate_p [expr {$yp - $mp_w / 2.0 - 0.32}]
 via1 $xp $ygate_p
 set yspare [expr {$yp + $mp_w / 2.0 + 0.32}]

@@ -176,6 +176,7 @@ def sampling_deck():
     lines = ["Hokan-Monitor model: sampled value, DAC steps and plate capacitance",
              ".include netlist/wires.spice",
              ".include netlist/comparator.spice",
+             ".include netlist/hokan_analog.spice",
              ".include netlist/hokan_adc.spice",
              ".include benches/bench_sources.spice",
              "",
