@@ -8,11 +8,11 @@ vdvdd dvdd_s 0 {vdd}
 rdvdd dvdd_s dvdd 1
 
 * REFERENCES
-* Vr = 0.6097 V, set once from the gain of the residue bench at tt with the extracted comparator, and
-* the same at every corner.
-vrefp refp_s 0 {1.20485 + 0}
+* Vr = 0.6110 V, set once from the gain of the residue bench at tt with the four drawn leaves
+* extracted, and the same at every corner.
+vrefp refp_s 0 {1.20551 + 0}
 rrefp refp_s vrefp 100
-vrefn refn_s 0 {0.59515 + 0}
+vrefn refn_s 0 {0.59449 + 0}
 rrefn refn_s vrefn 100
 
 * BIAS

@@ -16,46 +16,42 @@ proc inverter {input output wn wp {l 0.15}} {
 }
 
 # COLUMNS
-# Sizes (um) as in the schematic. The order follows the chain from sh1 to the track gates, so the
-# weak delay stages drive short tracks, and the one long return is trk, whose driver also carries
-# both sampling switches. Each transmission gate takes two half-empty columns, because its pfet
-# gate drops to avss and its nfet gate rises to avdd, and in one column the two drops would overlap.
+# Sizes (um) as in the schematic. The columns follow the chain from the connect drivers in the west
+# to the track gates in the east, so every stage drives a neighbour. The long returns are cn_s1,
+# which acts only when tracking starts, and trk_in, which the control drives. The cn driver is
+# drawn as two halves in parallel to keep the pfet row low.
 set timing_columns [list \
-    [inverter trk sh_d1 0.42 0.84 0.31] \
-    [inverter sh_d1 sh_d2 0.42 0.84 0.31] \
-    [inverter sh_d2 sh_d3 1 2] \
-    [list [list $pfet 1 0.15 sh_d2m avss sh_d2 1] {}] \
-    [list {} [list $nfet 1 0.15 sh_d2m avdd sh_d2 1]] \
-    [inverter sh_d2m sh_b 2 4] \
-    [inverter sh_d3 sh 2 4] \
-    [inverter sh sh_s1 0.42 0.84 0.2] \
-    [inverter sh_s1 sh_sense 0.42 0.84 0.2] \
-    [list [list $pfet 4 0.15 cn_pre sh_sense cn_x 0] [list $nfet 2 0.15 cn_pre sh_sense avss 0]] \
-    [list [list $pfet 4 0.15 cn_x trk_in_buf avdd 1] [list $nfet 2 0.15 cn_pre trk_in_buf avss 0]] \
-    [inverter trk_in_b trk_in_buf 0.5 1] \
     [inverter trk_in trk_in_b 1.5 3] \
-    [inverter cn_pre cn_pre_b 1 2] \
-    [inverter cn_pre_b cn 2 4] \
-    [list [list $pfet 1 0.15 cn_pre_d avss cn_pre 1] {}] \
-    [list {} [list $nfet 1 0.15 cn_pre_d avdd cn_pre 1]] \
-    [inverter cn_pre_d cn_b 2 4] \
     [inverter cn cn_s1 0.42 0.84 0.5] \
-    [list [list $pfet 6 0.15 trk_b cn_s1 avdd 0] [list $nfet 4 0.15 trk_b_x cn_s1 avss 1]] \
-    [list [list $pfet 6 0.15 trk_b trk_in avdd 0] [list $nfet 4 0.15 trk_b trk_in trk_b_x 0]] \
-    [inverter trk_b trk 2.5 8]]
+    [inverter cn cn_b 7 3] \
+    [inverter cn_pre_b cn 1 8] \
+    [inverter cn_pre_b cn 1 8] \
+    [list [list $pfet 1.25 0.15 cn_pre_b trk_in_b avdd 0] [list $nfet 1.5 0.15 cn_x trk_in_b avss 1]] \
+    [list [list $pfet 1.25 0.15 cn_pre_b sh_sense avdd 0] [list $nfet 1.5 0.15 cn_pre_b sh_sense cn_x 0]] \
+    [inverter sh_s1 sh_sense 0.75 1] \
+    [inverter sh_b sh_s1 0.42 0.5 0.25] \
+    [inverter sh sh_b 0.42 12] \
+    [inverter sh_d5 sh 4.5 0.84] \
+    [inverter sh_d4 sh_d5 0.7 3] \
+    [inverter sh_d3 sh_d4 0.5 0.42] \
+    [inverter sh_d2 sh_d3 0.6 0.7] \
+    [inverter sh_d1 sh_d2 0.5 0.42 0.18] \
+    [list [list $pfet 1.1 0.15 sh_d1 trk_in avdd 0] [list $nfet 6 0.15 sh_d1 trk avss 0]] \
+    [inverter trk_b trk 2.35 8] \
+    [list [list $pfet 1 0.15 trk_b cn_s1 avdd 0] [list $nfet 4 0.15 trk_b_x cn_s1 avss 1]] \
+    [list [list $pfet 10 0.15 trk_b trk_in avdd 0] [list $nfet 4 0.15 trk_b trk_in trk_b_x 0]]]
 
 # TRACK HEIGHTS
 # Track number from the nfet side, 0.8 um apart. Nets on one height have spans at least a column
-# apart, and nets with pins in one row only take the track nearest that row.
+# apart, and the two long nets take the top tracks.
 set heights {
-    sh_d1 0 sh_d3 0 sh_s1 0 trk_in_buf 0 cn_pre_b 0 cn_pre_d 0 cn_s1 0 trk_b_x 0
-    trk 1
-    sh_d2 2 sh 2 sh_sense 2 trk_b 2
-    sh_d2m 3 cn_pre 3 cn_b 3
-    sh_b 4 trk_in_b 4 cn 4
-    cn_x 5 trk_in 5
+    trk_in_b 0 cn_x 0 sh_s1 0 sh_b 0 sh 0 sh_d5 0 sh_d4 0 sh_d3 0 sh_d2 0 sh_d1 0 trk 0 trk_b 0
+    cn 1 sh_sense 1 trk_b_x 1
+    cn_b 2 cn_pre_b 2
+    trk_in 3
+    cn_s1 4
 }
-set ntracks 6
+set ntracks 5
 
 # ROWS
 # Every pfet has its gate edge on one line above the channel and every nfet on one line below, so
@@ -90,21 +86,24 @@ lassign [dict get $spans trk_in] xa xb yy
 hwire $yy $xb $xeast
 
 # NORTH EXITS
-# trk and trk_b rise on m4 at the middle of the cell, so that both switches see the same run.
+# trk and trk_b rise on m4 at their drivers, run west over the avdd rail and leave at the middle of
+# the cell, so that both switches see the same run. trk_b rises east of trk and runs above it, and
+# the two runs are 1.5 um apart to keep their coupling low.
 set xc [expr {($xwest + $xeast) / 2.0}]
-set ynorth [expr {$yvdd + 1.0}]
-set ysouth [expr {$yvss - 1.0}]
-foreach net {trk_b trk} xx [list [expr {$xc - 0.45}] [expr {$xc + 0.45}]] {
+set ynorth [expr {$yvdd + 3.5}]
+foreach net {trk trk_b} xx [list [expr {$xc - 0.45}] [expr {$xc + 0.45}]] yrun [list [expr {$yvdd + 1.0}] [expr {$yvdd + 2.5}]] {
     lassign [dict get $spans $net] xa xb yy
-    hwire $yy [expr {min($xa, $xx)}] [expr {max($xb, $xx)}]
-    via3 $xx $yy
-    rect m4 [expr {$xx - 0.165}] $yy [expr {$xx + 0.165}] $ynorth
+    via3 $xb $yy
+    rect m4 [expr {$xb - 0.165}] $yy [expr {$xb + 0.165}] [expr {$yrun + 0.165}]
+    rect m4 $xx [expr {$yrun - 0.165}] $xb [expr {$yrun + 0.165}]
+    rect m4 [expr {$xx - 0.165}] [expr {$yrun - 0.165}] [expr {$xx + 0.165}] $ynorth
     dict set exits $net [list $xx [expr {$ynorth - 0.2}] m4]
 }
 
 # SOUTH EXITS
-# The switch clocks drop on m4 at their driver's drain towards the comparator. cn_b and sh_b have no
-# other pin on their tracks, so each stub is lengthened to the m3 minimum area.
+# The switch clocks drop on m4 at the west end of their tracks towards the comparator. cn_b has no
+# other pin on its track, so each stub is lengthened to the m3 minimum area.
+set ysouth [expr {$yvss - 1.0}]
 foreach net {cn cn_b sh sh_b} {
     lassign [dict get $spans $net] xa xb yy
     hwire $yy [expr {$xa - 0.2}] [expr {$xa + 0.2}]

@@ -17,9 +17,9 @@ SCALE_GROUP_LSB = 8
 SCALE_AFTER = 30e-9
 PLATE_LSB_RANGE = (2e-3, 6e-3)  # V a LSB at the plates, a bound for a sane record
 
-# Gain at tt with Vr set from it (vrefp 1.20485 V, vrefn 0.59515 V), extracted comparator:
+# Gain at tt with Vr set from it (vrefp 1.20551 V, vrefn 0.59449 V), the four drawn leaves extracted:
 # `signoff sim signoff/hokan.toml residue --corner tt`
-GAIN_TT = 0.99995
+GAIN_TT = 1.000128
 
 
 def plate_difference(columns, t):

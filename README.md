@@ -6,14 +6,17 @@ runs from 1.8 V (1.62 to 1.98 V, -40 to 85 C) with a differential full scale of 
 is 4.69 mV. The input is sampled on the DAC top plates, and a common-source isolation stage between
 the preamplifier and the StrongARM latch keeps latch kickback off the plates.
 
-The comparator core (preamplifier with its input switches, isolation stage and StrongARM latch) is
-drawn in Magic by layout/comparator.tcl and goes back into every converter bench as its extracted
-netlist. The DAC, the sampling switches and the track timing are schematics simulated with junction
-areas and estimated wire loads. The conversion control (rtl/sar_control.sv) has a tester mode that
-freezes the DAC at the state of any code's transition and streams one decision per clock. A
-real-number SystemVerilog model (model/) takes its DAC steps, comparator offset and noise, sampling
-error, settling and kickback from block simulations at the same corner and sample, and runs the
-records that are too long for transistors. doc/datasheet.md has every figure with its source.
+The analog core is drawn in Magic, one short script a block on the kit's device generators: the
+comparator core (preamplifier with its input switches, isolation stage and StrongARM latch), one DAC
+side, one sampling switch and the track timing, placed and wired by layout/hokan_analog.tcl. Every
+converter bench runs the four leaves as their extracted netlists, with the wiring between them taken
+from the extraction of the assembled core (netlist/wires.spice), and the DC inputs also run on the
+fully extracted core. The conversion control (rtl/sar_control.sv) is synthesised and routed but not
+part of the drawn core; it has a tester mode that freezes the DAC at the state of any code's transition
+and streams one decision per clock. A real-number SystemVerilog model (model/) takes its DAC steps,
+comparator offset and noise, sampling error, settling and kickback from block simulations at the same
+corner and sample, and runs the records that are too long for transistors. doc/datasheet.md has every
+figure with its source.
 
 ## Block diagram
 
@@ -46,7 +49,10 @@ records that are too long for transistors. doc/datasheet.md has every figure wit
 | StrongARM latch | cells/strongarm_latch.sch | build/xschem/strongarm_latch.spice |
 | Comparator | netlist/comparator.spice over the three blocks above | build/lvs/comparator.spice (for LVS) |
 | Comparator layout | layout/comparator.tcl (Magic, the kit's device generators) | build/layout/comparator.gds |
-| Converter, wire loads of the schematic blocks | netlist/hokan_adc.spice, netlist/wires.spice | |
+| DAC, sampling switch and track timing layouts | layout/cdac.tcl, layout/sample_switch.tcl, layout/track_timing.tcl | build/layout/ |
+| Analog core | netlist/hokan_analog.spice; layout/hokan_analog.tcl places the drawn blocks and wires them | build/layout/hokan_analog.gds, build/lvs/hokan_analog.spice (for LVS) |
+| Wiring between the drawn blocks | netlist/wires.spice, written by scripts/core_wires.py from the extracted core (`make wires`) | |
+| Converter | netlist/hokan_adc.spice, the analog core and the control | |
 | Conversion control | rtl/sar_control.sv, synthesised by scripts/synth_control.tcl | build/synth/ |
 | Control layout | flow/run.sh through the kit's stock OpenROAD flow, constraints flow/constraints.sdc | build/flow (`make flow`) |
 | Converter model | model/hokan_analog_model.sv, model/hokan_model.sv, runs in model/model_bench.sv | built by the model and agreement benches |

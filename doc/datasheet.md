@@ -25,7 +25,7 @@ the same figures, the dc rows included.
 | Temperature | -40 to 85 C |
 | Clock | 50 MHz, high for 4 ns and low for 16 ns; one conversion every 10 cycles (5 MS/s) |
 | Input | vinp, vinn at 0.9 V common mode, 1.2 Vpp differential full scale; 1 LSB = 4.69 mV |
-| References | vrefp 1.20485 V, vrefn 0.59515 V (Vr = 0.6097 V), the same at every corner, 100 ohm source each |
+| References | vrefp 1.20551 V, vrefn 0.59449 V (Vr = 0.6110 V), the same at every corner, 100 ohm source each |
 | Bias | 10 uA into ibias |
 | Corners simulated | tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C); resistors and capacitors high at the slow corners, low at the fast one |
 
@@ -170,13 +170,32 @@ constraints of flow/constraints.sdc. Each DAC group must leave the control in ti
 
 ## LAYOUT
 
-The comparator core is 118.4 x 68.9 um (8154 um2) in `signoff run signoff/comparator.toml`, with no
-DRC error in the KLayout deck or in Magic's full rules and an LVS match. The preamplifier pair is
-drawn in common centroid (ABBA over BAAB, with dummy fingers at both row ends), the isolation pair is
-interdigitated with dummies, each stage's two loads are interleaved segments with dummy segments
-outside, and the latch is mirrored about its axis.
+The analog core is drawn in Magic, one script a block on the kit's own device generators, and
+assembled by layout/hokan_analog.tcl, which places the blocks and draws only the wires between them.
+Each block and the core pass DRC with no error in the KLayout deck and in Magic's full rules, and LVS,
+in their own configurations (signoff/comparator.toml, cdac.toml, sample_switch.toml,
+track_timing.toml and hokan_core.toml).
+
+| Block | Size | Area | Matching and parasitics |
+|---|---|---|---|
+| Comparator core | 118.4 x 68.9 um | 8154 um2 | preamplifier pair in common centroid (ABBA over BAAB) with dummy fingers, isolation pair interdigitated with dummies, loads interleaved with dummy segments, latch mirrored about its axis |
+| DAC, one side | 76.4 x 100.7 um | 7692 um2 | 256 units of 12 fF on a 4.05 um pitch with a ring of 68 dummies; each group's halves on interleaved sites about the array centre; top plate as met4 straps over the units only; bottom-plate lines in met2 under the plates, with each unit's own shields under the gaps; drivers on the south edge |
+| Sampling switch, one side | SWITCH_SIZE | SWITCH_AREA | native NMOS in five 10 um fingers with the PMOS beside it; input and top plate on opposite sides |
+| Track timing | TIMING_SIZE | TIMING_AREA | one row of pfets over one of nfets in the order of the chain |
+| Analog core | CORE_SIZE | CORE_AREA | DAC sides either side of the comparator, switches at the DACs' north edges, timing between them, drivers, clock and output facing the control to the south |
+
+The DAC's top plate reads 6.73 fF to avss and nothing to a driver input in its own extraction, and
+the core's top-plate runs add TOPP_RUN fF on the P side and TOPN_RUN fF on the N side, where topn crosses the
+comparator's width to reach its input. Each half-group's step is within DAC_STEP LSB of its weight at every
+corner (`dac_step` bench).
+
+![Analog core](plots/hokan_analog_layout.png)
+
+![DAC, one side, with each group in its own colour](plots/cdac_layout.png)
 
 ![Comparator layout](plots/comparator_layout.png)
+
+![Sampling switch and track timing](plots/track_timing_layout.png)
 
 ## SAMPLING
 

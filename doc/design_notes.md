@@ -626,3 +626,32 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
 - The figure that the time constant stands for is met: the residue at the decision after the largest
   DAC step (`decision_settling`) is within 1/16 LSB at every corner with the 16 ns low phase. The row
   stays on the pending list with out_of_reach and its three records, at its best figure.
+
+## Top-plate load of the drawn DAC
+
+- Seen: the first drawn DAC side, with met4 straps over each row of units and a spine, read 18.70 fF
+  from its top plate to avss (`signoff extract signoff/cdac.toml cdac`), against the plan's 10 fF a
+  side for the array and its runs together.
+- Cause: Magic gives a met4 edge about 36.7 aF/um of fringe to substrate, and any network that joins
+  256 units at this pitch needs about 1000 um of strap. Over a plate the fringe ends on the unit's own
+  bottom plate, but every crossing of a gap between plates lies open to the substrate. The review's
+  estimate counted area capacitance only.
+- Attempt 1: each active unit gets met1 and met2 shields under the gaps next to it, tied to its own
+  bottom-plate line, so the strap's fringe over a gap ends on the DAC instead of the substrate. Each
+  unit carries the same shield, so the weights stay binary. Top to avss fell to 6.73 fF, and the
+  largest half-group step error stayed at 0.040 LSB (rp6, whose outer units lose fringe to the dummy
+  ring). Kept.
+- Attempt 2: the east exit along the gap between rows 8 and 9 instead of its jog (6.67 fF), and shields
+  under the north exit (6.71 fF). The first moved rp6 to -1.39 fF of stray coupling and rn4 to
+  +0.50 fF, and the second saved 0.03 fF. Both dropped. Turning the edge rows' contact strips inwards
+  read 6.31 fF but moved rp6 to 0.053 LSB, too near its limit. Dropped.
+- Attempt 3: in the assembled core the top-plate runs read 2.86 fF (topp) and 5.32 fF (topn). The
+  comparator's inputs lie 18 to 21 um from one end of its 68.9 um input edge, so topn crosses most of
+  the comparator's width. Runs at the met3 minimum width read 5.32 fF again, and the gap between the
+  comparator and the DAC cannot shrink because the track timing above the comparator needs the width
+  between the two DAC sides.
+- Still open: the N side reads 12.05 fF and the P side 9.51 fF. What is left on the array is mostly
+  the outer faces of the strap network, about 15 aF/um with no met4 beside them within Magic's 8 um
+  halo, a floor near 4 to 4.5 fF for this topology. The row `top_plate_load` stands in signoff/pending
+  with this figure. The gain budget counts this load with the switches and the injected charge, and
+  `full_scale` is judged with it at every corner.
