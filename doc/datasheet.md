@@ -180,12 +180,12 @@ track_timing.toml and hokan_core.toml).
 |---|---|---|---|
 | Comparator core | 118.4 x 68.9 um | 8154 um2 | preamplifier pair in common centroid (ABBA over BAAB) with dummy fingers, isolation pair interdigitated with dummies, loads interleaved with dummy segments, latch mirrored about its axis |
 | DAC, one side | 76.4 x 100.7 um | 7692 um2 | 256 units of 12 fF on a 4.05 um pitch with a ring of 68 dummies; each group's halves on interleaved sites about the array centre; top plate as met4 straps over the units only; bottom-plate lines in met2 under the plates, with each unit's own shields under the gaps; drivers on the south edge |
-| Sampling switch, one side | SWITCH_SIZE | SWITCH_AREA | native NMOS in five 10 um fingers with the PMOS beside it; input and top plate on opposite sides |
-| Track timing | TIMING_SIZE | TIMING_AREA | one row of pfets over one of nfets in the order of the chain |
-| Analog core | CORE_SIZE | CORE_AREA | DAC sides either side of the comparator, switches at the DACs' north edges, timing between them, drivers, clock and output facing the control to the south |
+| Sampling switch, one side | 13.3 x 10.1 um | 134 um2 | native NMOS in five 10 um fingers with the PMOS beside it; input and top plate on opposite sides |
+| Track timing | 67.8 x 34.9 um | 2365 um2 | pfets over nfets in the order of the chain; trk and trk_b leave at the middle of the north edge, so both switches see the same run |
+| Analog core | 246.0 x 182.4 um | 44873 um2 | DAC sides either side of the comparator, switches at the DACs' north edges, timing between them, drivers, clock and output facing the control to the south |
 
 The DAC's top plate reads 6.73 fF to avss and nothing to a driver input in its own extraction, and
-the core's top-plate runs add TOPP_RUN fF on the P side and TOPN_RUN fF on the N side, where topn crosses the
+the core's top-plate runs add 2.87 fF on the P side and 5.39 fF on the N side, where topn crosses the
 comparator's width to reach its input. Each half-group's step is within DAC_STEP LSB of its weight at every
 corner (`dac_step` bench).
 
@@ -195,7 +195,9 @@ corner (`dac_step` bench).
 
 ![Comparator layout](plots/comparator_layout.png)
 
-![Sampling switch and track timing](plots/track_timing_layout.png)
+![Sampling switch](plots/sample_switch_layout.png)
+
+![Track timing](plots/track_timing_layout.png)
 
 ## SAMPLING
 

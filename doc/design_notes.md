@@ -655,3 +655,30 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
   halo, a floor near 4 to 4.5 fF for this topology. The row `top_plate_load` stands in signoff/pending
   with this figure. The gain budget counts this load with the switches and the injected charge, and
   `full_scale` is judged with it at every corner.
+
+## Track timing on the drawn cell
+
+- Seen: the first drawn track timing read an end-of-tracking sequence of 1616, 2294, 2366 and 1170 ps
+  at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/hokan.toml track_order`), against 1500 ps
+  for `track_sequence`, which the schematic had met (1434 ps at ss_hot). The least gap, 286 ps at
+  ff_cold, had room to spare.
+- Cause: every internal net carries 4 to 5 fF of drawn wiring, and the delay stages (long-L and
+  minimum-width inverters, two transmission gates) stretch 2 to 2.9 times from ff_cold to the slow
+  corners, where a PMOS at 40% of its gate drive carries about nine times less current. Sensing trk
+  at mid-swing also wasted its slow foot, which stretches less than the chain behind it. The old
+  column order ran trk beside trk_b for the whole cell, 5.4 fF between two nets that switch in
+  opposite directions.
+- Attempt 1: a new chain sized on a hand extraction that had lost every net's substrate capacitance.
+  The drawn cell read 1638 and 1652 ps at ss_hot and ss_cold, with 191 ps of least gap at ff_cold.
+- Fix (attempt 2): a ratioed stage senses trk near the foot of its fall (6 um NMOS on trk against a
+  1.1 um PMOS on trk_in), whose delay moves only 1.2 to 1.5 times over the corners. Both gaps are
+  built from short stages with fast rising edges and trimmed by NMOS pull-downs (sh2 at L 0.18 um, the
+  connect sense at L 0.25 um). sh_b and cn_b are each one strong inverter behind sh and cn, in place
+  of the transmission-gate copies, which tracked the corners badly, and the connect sense reads sh_b,
+  the later of the pair. The trk pull-down is 2.35 um, so the trk fall stays within 2% of the old
+  cell's and the injected charge with it. The cell is 36 devices in one row, in the order of the
+  chain. It reads a least gap of 162.5 ps at ff_cold and a sequence of 1407 ps at ss_hot and 1412 ps
+  at ss_cold. Full scale moved by less than 0.06 points at tt, ss_hot and ff_cold.
+- A trk tail accelerator (an NMOS from trk to avss driven from the sense) latched trk low when tracking
+  restarted, and gated through trk_b it only added load. Dropped. With 1 um start-edge devices cn_b
+  finished rising after trk_b fell at ff_cold, so the cn NMOS is 2 um and the cn_b PMOS 3 um.
