@@ -59,45 +59,47 @@ figure with its source.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hokan.toml --only spec` on 2026-12-25, with the
-comparator extracted from its layout and the other blocks as schematics, worst over the corners tt,
-ss_hot, ss_cold and ff_cold unless a corner is named. The dc rows come from `signoff sim` of the dc
-bench at each corner and over 20 samples on the same day, after its record was lengthened. The
-comparator's own configuration, `signoff run signoff/comparator.toml`, runs the noise row on the
-extracted core alone with the same figures, and its DRC and LVS are clean. Rows that miss stand in
-`signoff/pending`.
+Every figure below comes from the CI run (`.ci/run`) on a clean clone on 2026-12-25, worst over the
+corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Transistor figures run the four drawn
+leaves (DAC, sampling switch, track timing, comparator) as extracted netlists with the wiring of the
+extracted core; dc_inputs on the fully extracted core comes from signoff/hokan_core.toml in the same
+run. Each drawn leaf and the core pass DRC and LVS in their own configurations. Rows that miss stand
+in `signoff/pending`.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|
 | enob, 2.49 MHz sine, 4096 conversions | at least 7.0 bit | 7.90 bit | 0.90 bit | ss_hot | model |
-| sfdr, same record | at least 50 dBc | 67.2 dBc | 17.2 dB | ss_cold | model |
-| dnl, end point, untrimmed, 20 mismatch samples | within 0.5 LSB | 0.086 LSB | 0.41 LSB | tt, sample 20 | model |
-| inl, end point, untrimmed, 20 mismatch samples | within 1 LSB | 0.105 LSB | 0.90 LSB | tt, sample 16 | model |
-| servo_vs_ramp, all 255 codes | within 0.25 LSB | 0.071 LSB | 0.18 LSB | tt | model |
-| model_dc_inputs, eight DC inputs in 20 mismatch samples | within 1 LSB | 1 LSB | none | tt, sample 2 | model |
-| agreement, codes 64, 128 and 192 in tester mode | within 0.5 LSB | 0.040 LSB | 0.46 LSB | ss_hot | model and transistors |
-| dc_inputs, eight DC inputs | within 1 LSB | 0 LSB | 1 LSB | every corner | transistors |
-| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | 1 LSB | none | tt, sample 15 | transistors |
-| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | 7.90 bit (SNDR 49.3 dB, SFDR 56.1 dBc) | 0.90 bit | tt | transistors |
-| power at 5 MS/s | at most 400 uW | 313.1 uW | 87 uW | tt | transistors |
-| noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | 0.176 mV | 0.42 mV | ss_hot | extracted |
-| kickback on a top plate | at most 1 mV (stretch 0.3) | 0.243 mV | 0.76 mV | ff_cold | transistors |
+| sfdr, same record | at least 50 dBc | 67.9 dBc | 17.9 dB | ss_cold | model |
+| dnl, end point, untrimmed, 20 mismatch samples | within 0.5 LSB | 0.203 LSB | 0.30 LSB | tt, sample 1 | model |
+| inl, end point, untrimmed, 20 mismatch samples | within 1 LSB | 0.188 LSB | 0.81 LSB | tt, sample 1 | model |
+| servo_vs_ramp, all 255 codes | within 0.25 LSB | 0.061 LSB | 0.19 LSB | ff_cold | model |
+| model_dc_inputs, eight DC inputs in 20 mismatch samples | within 1 LSB | 1 LSB | none | tt, sample 1 | model |
+| agreement, codes 64, 128 and 192 in tester mode | within 0.5 LSB | 0.034 LSB | 0.47 LSB | ss_hot | model and drawn leaves |
+| dc_inputs, eight DC inputs | within 1 LSB | 0 LSB | 1 LSB | every corner | drawn leaves |
+| dc_inputs on the fully extracted core | within 1 LSB | 0 LSB | 1 LSB | every corner | extracted core |
+| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | 1 LSB | none | tt, sample 5 | drawn leaves |
+| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | 7.98 bit (SNDR 49.8 dB, SFDR 58.6 dBc) | 0.98 bit | tt | drawn leaves |
+| power at 5 MS/s | at most 400 uW | 327.4 uW | 73 uW | tt | drawn leaves, control as cells |
+| noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | 0.176 mV | 0.42 mV | ss_hot | drawn leaves |
+| kickback on a top plate | at most 1 mV (stretch 0.3) | 0.223 mV | 0.78 mV | ff_cold | drawn leaves |
 | logic_bench, failed checks of 14382 | 0 | 0 | | | RTL around the model |
 | logic_reset, output bits unknown after reset | 0 | 0 | | | RTL |
 | flow_violations, routing and antenna | 0 | 0 | | | routed control |
 | setup_slack, slow corners, 5% derate | at least 0 | 0.315 ns | 0.315 ns | ss_n40C_1v60 | routed control |
 | hold_slack, fast corner, 5% derate | at least 0 | 0.122 ns | 0.122 ns | ff_n40C_1v95 | routed control |
-| full_scale, against its tt value | within 0.35% | +0.250% | 0.10% | ss_cold | transistors |
-| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | 1.11 mV | 0.29 mV | tt | transistors |
-| comparator_offset_mean, nominal | at most 0.5 mV | 0.047 mV | 0.45 mV | ff_cold | transistors |
-| switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | 97.4 ohm | 2.6 ohm | ss_hot | schematic |
-| switch_ron_spread | at most 120 ohm | 39.3 ohm | 81 ohm | ss_hot | schematic |
+| full_scale, against its tt value | within 0.35% | +0.244% | 0.11% | ss_cold | drawn leaves |
+| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | 1.29 mV | 0.11 mV | tt | drawn leaves |
+| comparator_offset_mean, nominal | at most 0.5 mV | 0.078 mV | 0.42 mV | ff_cold | drawn leaves |
+| switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | 94.9 ohm | 5.1 ohm | ss_hot | drawn switch |
+| switch_ron_spread | at most 120 ohm | 39.5 ohm | 80 ohm | ss_hot | drawn switch |
 | headroom, least Vds - Vdsat in the comparator | at least 50 mV | 158 mV | 108 mV | ss_cold | block schematics |
 | latch_decision, 0.2 mV at the input | at most 3 ns | 1.22 ns | 1.78 ns | ss_cold | block schematics |
-| track_order, least gap between switch clock steps | at least 150 ps | 167 ps | 17 ps | ff_cold | schematic |
-| track_sequence, end of tracking to gates connected | at most 1500 ps | 1467 ps | 33 ps | ss_hot | schematic |
-| decision_settling, residue after the largest DAC step | at most 1/16 LSB | 0.025 LSB | 0.037 LSB | ss_hot | transistors |
-| comparator_settling, tau of preamplifier and isolation stage | at most 1.15 ns | 1.72 ns | missed | ss_hot (pending) | extracted |
+| track_order, least gap between switch clock steps | at least 150 ps | 163 ps | 13 ps | ff_cold | drawn leaves |
+| track_sequence, end of tracking to gates connected | at most 1500 ps | 1405 ps | 95 ps | ss_cold | drawn leaves |
+| decision_settling, residue after the largest DAC step | at most 1/16 LSB | 0.031 LSB | 0.031 LSB | ss_hot | drawn leaves |
+| dac_step_error, half-group step against its weight | at most 1/16 LSB | 0.048 LSB | 0.015 LSB | ff_cold | drawn DAC |
+| top_plate_load, array top plate and the longer run | at most 10 fF | 12.12 fF | missed | every corner (pending) | drawn DAC and core |
+| comparator_settling, tau of preamplifier and isolation stage | at most 1.15 ns | 1.72 ns | missed | ss_hot (pending, out of reach) | drawn leaves |
 
 enob, sfdr, dnl, inl, servo_vs_ramp, agreement, dc_inputs, sine_tt, power, noise, kickback and the
 control's rows are the specification's; the others are the project's own, in `signoff/hokan.toml`.
@@ -106,8 +108,7 @@ and sample each time. The noise figure is an estimate: ngspice has no periodic n
 bench integrates the .noise of the extracted preamplifier and isolation stage referred to the input,
 and adds the latch's own term from a schematic copy of the latch. The clock is high for 4 ns and low
 for 16 ns, so that the DAC and preamplifier settle after the routed control's delay at the slow
-corners (design review case 15). The crossings outside CI are in doc/crossings.md; they were run
-with the earlier 50% clock.
+corners (design review case 15). The crossings outside CI are in doc/crossings.md.
 
 ## Commands
 
@@ -119,17 +120,23 @@ Convert the default sine at tt and print its codes and ENOB (a few minutes):
 
     make sine
 
-Pass the tests (netlists, control build and synthesis, the bench tester, comparator layout, unit
-tests of the measurement code, then `signoff run` whole on each configuration in signoff/; about 20
-minutes on 8 cores):
+Pass the tests (netlists, control build and synthesis, the bench tester, the layouts of the four
+leaves and the core with their LVS netlists, unit tests of the measurement code, then `signoff run`
+whole on each configuration in signoff/, the converter's beside the others):
 
     make test
 
 `make datasheet` redraws the plots of doc/datasheet.md from the records of the last `signoff run`, and
-`make layout_plot` draws the comparator layout. `make crossings` runs each block's shortest bench at
-the crossing corners of sweeps/crossings.toml, and `make offset100` runs the offset bench over 100
-mismatch samples; neither is part of CI. `make logic` runs the control's self-checking bench around
-the model and its reset test in Icarus (a second), as the `logic` bench of signoff/hokan.toml does,
-and `make flow` takes the control through the stock OpenROAD flow into build/flow (about 2 minutes).
+`make layout_plot` draws every drawn block and the core. `make wires` extracts the leaves and the
+core and writes netlist/wires.spice again. `make crossings` runs each block's shortest bench at the
+crossing corners of sweeps/crossings.toml, `make sine_long` runs the transistor sine over 256
+conversions at tt, ss_hot and ff_cold (about 20 minutes each, side by side), and `make offset100`
+runs the offset bench over 100 mismatch samples; none of these is part of CI. `make logic` runs the
+control's self-checking bench around the model and its reset test in Icarus (a second), as the
+`logic` bench of signoff/hokan.toml does, and `make flow` takes the control through the stock
+OpenROAD flow into build/flow (about 2 minutes).
 CI runs `.ci/run`, which checks the tools and the kit, installs the Python packages of
-requirements.txt and calls `make test`.
+requirements.txt and calls `make test`. The CI run on a clean clone on 2026-12-25 took 35.5 minutes
+of wall time, with `make sine_long` (three simulations) and two crossing simulations running on the
+same 8 cores beside it; it was not timed alone. The converter's configuration takes most of it: its
+spec check took 32 minutes there, against about 20 for the whole CI before the leaves were drawn.

@@ -14,7 +14,30 @@ configuration, and `make crossings` runs them.
 | sf_cold_low_vdd | sf | 1.62 V | -40 C | typical |
 | fs_cold_low_vdd | fs | 1.62 V | -40 C | typical |
 
-## Results
+## Results with the drawn core
+
+These figures come from `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` of the
+residue, track_order and dc benches at the six crossings on 2026-12-25, with all four leaves (DAC,
+sampling switch, track timing and comparator) extracted from their layouts, the wiring between them
+from the extracted core, the retuned track timing and Vr set again at tt (0.6110 V). The other benches
+of `make crossings` (switch, offset, noise, settling and kickback) were not run again on the drawn
+leaves; their figures below the second heading are from the run with only the comparator drawn. A
+miss is marked in bold.
+
+| Row (limit) | ss_cold_rc_low | ff_hot_low_vdd_rc_low | ff_hot_low_vdd_rc_high | ff_cold_rc_high | sf_cold_low_vdd | fs_cold_low_vdd |
+|---|---|---|---|---|---|---|
+| full_scale (within 0.35%) | **-0.353%** | **-0.360%** | +0.229% | +0.339% | +0.137% | -0.003% |
+| track_order (at least 150 ps) | 345 ps | 183 ps | 183 ps | 163 ps | 292 ps | 283 ps |
+| track_sequence (at most 1500 ps) | 1405 ps | 1025 ps | 1025 ps | 752 ps | 1236 ps | 1151 ps |
+| dc_inputs (within 1 LSB) | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB |
+
+Full scale misses at the two corners with the low MIM and a fast or cold NMOS, by 0.003 and 0.010
+points. The drawn DAC adds its top plate (6.7 fF) and the core's top-plate runs (2.9 and 5.4 fF) to
+the tracking load, which against the low MIM corner is a larger share of C_T, and ff_cold_rc_high, the
+high MIM corner with the fast NMOS, comes within 0.011 points of the other end. It stands in
+signoff/pending as `full_scale_crossing`.
+
+## Results with only the comparator drawn
 
 Every figure below comes from one `make crossings` on 2026-12-25 with the clock high for 4 ns and low
 for 16 ns, with the comparator extracted from its layout and the sampling switch, track timing and DAC
@@ -40,11 +63,10 @@ Every block works at every crossing, and the eight DC inputs read exactly at all
 
 ## Misses
 
-- Full scale reads -0.364% at ff, 85 C, 1.62 V with low passives, 0.014% beyond its row. The low MIM
-  corner makes the tracking load and the switch injection a larger share of C_T, and the fast, hot
-  native NMOS injects the most. The sum is about 1.6% of C_T with the drawn comparator on the plates,
-  against 1.5% on the schematic. It stands in signoff/pending as `full_scale_crossing`. The DC inputs
-  at the same corner read exactly, since the error at code 250 is 0.46 LSB.
+- Full scale misses at ss_cold_rc_low and ff_hot_low_vdd_rc_low with the drawn core, as above. With
+  only the comparator drawn it read -0.364% at ff_hot_low_vdd_rc_low, where the low MIM corner makes
+  the tracking load and the switch injection a larger share of C_T and the fast, hot native NMOS
+  injects the most. The DC inputs read exactly at both corners in either run.
 - The time constant of preamplifier and isolation stage misses at every crossing, as it does at the
   sign-off corners on the extracted comparator. It is already in signoff/pending, with its attempts
   in doc/design_notes.md.

@@ -7,15 +7,15 @@ kickback off the plates. The conversion control has a tester mode that freezes t
 any code's transition and streams one comparator decision per clock, so that a tester finds any
 transition voltage by servoing the input.
 
-The comparator core is drawn in Magic and every figure on transistors is simulated with its extracted
-netlist (capacitance only). The DAC, the sampling switches and the track timing are schematics with
-junction areas and the estimated wire loads of netlist/wires.spice. Each table says whether a figure
-comes from the model, from transistors (schematic blocks with the extracted comparator) or from the
-routed control. Figures come from `signoff run signoff/hokan.toml --only spec` of 2026-12-25 (the spec
-run below), except the dc bench's, which come from `signoff sim signoff/hokan.toml dc` at each corner
-and over 20 samples on the same day, after its record was lengthened, and the comparator's own
-configuration, `signoff run signoff/comparator.toml`. The CI run on a clean clone later that day gave
-the same figures, the dc rows included.
+The analog core is drawn in Magic: the comparator core, one DAC side, one sampling switch and the
+track timing, each by its own script, and the core that places and wires them. Every figure on
+transistors is simulated with the four leaves as their extracted netlists (capacitance only) and the
+wiring between them from the extraction of the assembled core (netlist/wires.spice); the eight DC
+inputs also run on the fully extracted core (signoff/hokan_core.toml). Each table says whether a
+figure comes from the model, from transistors (the four drawn leaves, extracted), from the fully
+extracted core or from the routed control. Figures come from the CI run (`.ci/run`, which runs
+`signoff run` on every configuration) on a clean clone of the design on 2026-12-25 (the CI run
+below), and the long sine from `make sine_long` on the same day.
 
 ## OPERATING CONDITIONS
 
@@ -32,8 +32,8 @@ the same figures, the dc rows included.
 The latch fires on the rising edge of clk and resolves within 1.3 ns. The control registers its
 decision on the falling edge and moves the DAC, which with the preamplifier then settles in the 16 ns
 low phase. A 50% clock leaves too little of that phase at the slow corners, where the routed control
-takes 3.2 ns to drive the largest DAC group. Vr was set once from the `residue` bench at tt with the
-extracted comparator.
+takes 3.2 ns to drive the largest DAC group. Vr was set again from the `residue` bench at tt with the
+four drawn leaves extracted.
 
 ## PINS
 
@@ -54,24 +54,31 @@ extracted comparator.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| ENOB, 2.49 MHz sine, 4096 conversions | 7.93 bit | 7.90 bit | 7.90 bit | 7.93 bit | at least 7.0 bit | model |
-| SFDR, same record | 68.2 dBc | 67.8 dBc | 67.2 dBc | 67.4 dBc | at least 50 dBc | model |
-| DNL, end point, untrimmed, worst of 20 mismatch samples | 0.086 LSB | | | | within 0.5 LSB | model |
-| INL, end point, untrimmed, worst of 20 mismatch samples | 0.105 LSB | | | | within 1 LSB | model |
-| DNL and INL without mismatch | 0.062, 0.057 LSB | 0.072, 0.077 LSB | 0.044, 0.066 LSB | 0.053, 0.070 LSB | | model |
-| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | 0.071 LSB | 0.059 LSB | 0.059 LSB | 0.051 LSB | within 0.25 LSB | model |
-| Eight DC inputs, largest code error | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | transistors |
-| The same over 20 mismatch samples | 1 LSB (sample 15) | | | | within 1 LSB in every sample | transistors |
-| The same over 20 mismatch samples, offset and noise included | 1 LSB (sample 2) | | | | within 1 LSB in every sample | model |
-| ENOB, 2.42 MHz sine, 64 conversions, no device noise | 7.90 bit | not run | not run | not run | at least 7.0 bit | transistors |
-| SNDR and SFDR, same run | 49.3 dB, 56.1 dBc | | | | | transistors |
-| Power at 5 MS/s, bench sources but the signal | 313.1 uW | not run | not run | not run | at most 400 uW | transistors |
-| Full scale against its tt value | +0.001% | +0.197% | +0.250% | -0.200% | within 0.35% | transistors |
+| ENOB, 2.49 MHz sine, 4096 conversions | 7.92 bit | 7.90 bit | 7.91 bit | 7.92 bit | at least 7.0 bit | model |
+| SFDR, same record | 68.9 dBc | 68.2 dBc | 67.9 dBc | 68.0 dBc | at least 50 dBc | model |
+| DNL, end point, untrimmed, worst of 20 mismatch samples | 0.203 LSB (sample 1) | | | | within 0.5 LSB | model |
+| INL, end point, untrimmed, worst of 20 mismatch samples | 0.188 LSB (sample 1) | | | | within 1 LSB | model |
+| DNL and INL without mismatch | 0.149, 0.134 LSB | 0.119, 0.109 LSB | 0.119, 0.115 LSB | 0.131, 0.107 LSB | | model |
+| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | 0.059 LSB | 0.054 LSB | 0.059 LSB | 0.061 LSB | within 0.25 LSB | model |
+| Eight DC inputs, largest code error | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | drawn leaves |
+| The same on the fully extracted core | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | extracted core |
+| The same over 20 mismatch samples | 1 LSB (sample 5) | | | | within 1 LSB in every sample | drawn leaves |
+| The same over 20 mismatch samples, offset and noise included | 1 LSB (sample 1) | | | | within 1 LSB in every sample | model |
+| ENOB, 2.42 MHz sine, 64 conversions, no device noise | 7.98 bit | not run | not run | not run | at least 7.0 bit | drawn leaves |
+| SNDR and SFDR, same run | 49.8 dB, 58.6 dBc | | | | | drawn leaves |
+| ENOB, 2.48 MHz sine, 256 conversions, no device noise | 7.84 bit | 7.86 bit | not run | 7.96 bit | | drawn leaves, `make sine_long` |
+| SNDR and SFDR, same run | 49.0 dB, 61.2 dBc | 49.1 dB, 57.8 dBc | | 49.7 dB, 62.2 dBc | | drawn leaves, `make sine_long` |
+| HD2, HD3, largest of HD4 and HD5, same run | -75.1, -65.4, -75.1 dBc | -76.3, -75.3, -68.8 dBc | | -75.5, -73.8, -74.7 dBc | | drawn leaves, `make sine_long` |
+| Power at 5 MS/s, bench sources but the signal | 327.4 uW | not run | not run | not run | at most 400 uW | drawn leaves |
+| Full scale against its tt value | 0 | +0.239% | +0.244% | -0.209% | within 0.35% | drawn leaves |
 
 DC inputs: both ends, the centres of codes 5 and 250, and the centres of codes 37, 101, 150 and 201.
-Power at tt by source: avdd 185.9 uW, dvdd (control as sky130_fd_sc_hd cells) 84.2 uW, vrefp 9.9 uW,
-vrefn 14.8 uW, ibias 18.2 uW. The control draws 4 uW more than its 80 uW line because the DAC lines
-are driven through size-4 gates that merge the conversion and tester states.
+Power at tt by source: avdd 188.9 uW, dvdd (control as sky130_fd_sc_hd cells) 85.6 uW, vrefp 13.9 uW,
+vrefn 20.7 uW, ibias 18.2 uW. The control draws about 5 uW more than its 80 uW line because the DAC
+lines are driven through size-4 gates that merge the conversion and tester states. The long sine is
+outside CI, from one `make sine_long` on 2026-12-25 with the design of the CI run: a 64-point record
+cannot tell the converter from an ideal quantiser, whose SFDR reads anywhere from 54 to 58 dBc in it.
+In the 256-point record the largest spur at ss_hot (57.8 dBc) is no harmonic below the fifth.
 
 The transistor-level converter benches run the control in co-simulation, with about 0.2 ns from a
 clock edge to a DAC line. The routed control takes up to 3.2 ns at the slow corners. The `settling`
@@ -97,10 +104,10 @@ tracking. A conversion frame leaves decision_valid low, and a tester frame leave
 
 | Transition | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| Code 64 | -64.023 LSB | -64.133 LSB | -64.180 LSB | -63.898 LSB | transistors |
-| Code 128 | -0.008 LSB | +0.008 LSB | -0.008 LSB | -0.008 LSB | transistors |
-| Code 192 | +64.023 LSB | +64.133 LSB | +64.180 LSB | +63.883 LSB | transistors |
-| Largest gap to the model's transitions | 0.024 LSB | 0.040 LSB | 0.007 LSB | 0.025 LSB | both (limit 0.5 LSB) |
+| Code 64 | -63.977 LSB | -64.117 LSB | -64.164 LSB | -63.930 LSB | drawn leaves |
+| Code 128 | -0.008 LSB | +0.008 LSB | -0.008 LSB | -0.008 LSB | drawn leaves |
+| Code 192 | +63.977 LSB | +64.133 LSB | +64.148 LSB | +63.914 LSB | drawn leaves |
+| Largest gap to the model's transitions | 0.025 LSB | 0.034 LSB | 0.013 LSB | 0.028 LSB | both (limit 0.5 LSB) |
 
 The transistor transitions come from the `agreement` bench: a bench tester in Verilator bisects the
 input over +-4 LSB in nine frames, voting the seven valid decisions of each, so each value is within
@@ -110,21 +117,21 @@ input over +-4 LSB in nine frames, voting the seven valid decisions of each, so 
 
 The model (model/) is the conversion control's RTL around a real-number SystemVerilog core whose
 parameters come from block simulations at the same corner and mismatch sample, run by the `model`
-bench each time. The block simulations are on transistors with the extracted comparator, and the
-table below is from the spec run.
+bench each time. The block simulations are on transistors with the four drawn leaves extracted, and
+the table below is from the CI run.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|
-| Comparator threshold at the converter input | -0.016 mV | +0.016 mV | -0.016 mV | -0.047 mV | `offset` bench |
-| Comparator noise at the converter input, rms | 0.195 mV | 0.209 mV | 0.137 mV | 0.164 mV | `noise` bench over the plate gain |
-| Sampled noise, rms | 0.055 mV | 0.056 mV | 0.045 mV | 0.054 mV | 2kT/C of the measured plate capacitance |
-| Residue at the decision after the largest step | 0.001 LSB | 0.025 LSB | 0.015 LSB | 0.000 LSB | `settling` bench |
+| Comparator threshold at the converter input | -0.016 mV | -0.016 mV | -0.047 mV | -0.078 mV | `offset` bench |
+| Comparator noise at the converter input, rms | 0.194 mV | 0.208 mV | 0.136 mV | 0.162 mV | `noise` bench over the plate gain |
+| Sampled noise, rms | 0.052 mV | 0.052 mV | 0.037 mV | 0.051 mV | 2kT/C of the measured plate capacitance |
+| Residue at the decision after the largest step | 0.001 LSB | 0.031 LSB | 0.023 LSB | 0.001 LSB | `settling` bench |
 | Kickback left on the plates, differential | 0.003 mV | 0.003 mV | 0.006 mV | 0.005 mV | `kickback` bench |
-| Full scale against ideal | -0.003% | +0.231% | +0.304% | -0.162% | DAC steps over the sampled gain |
-| Sampling aperture at mid-scale | 192 ps | 365 ps | 363 ps | 102 ps | ramp frames of the model's own deck |
-| Plate capacitance, one side with the comparator connected | 3.40 pF | 3.72 pF | 3.90 pF | 2.86 pF | charge step in the model's own deck |
+| Full scale against ideal | +0.097% | +0.313% | +0.335% | -0.049% | DAC steps over the sampled gain |
+| Sampling aperture at mid-scale | 162 ps | 341 ps | 354 ps | 69 ps | ramp frames of the model's own deck |
+| Plate capacitance, one side with the comparator connected | 3.70 pF | 4.26 pF | 5.71 pF | 3.15 pF | charge step in the model's own deck |
 
-The model's own deck runs the converter's analog core (netlist/hokan_adc.spice) with its control
+The model's own deck runs the converter's analog core (netlist/hokan_analog.spice) with its control
 lines driven from the bench. Each frame brings the plates back near balance, where the comparator's
 gate charge is that of a decision: a frame for one DAC line samples the input that its ideal step
 cancels, and a frame for a level sets the state of the nearest code. From these come the step of
@@ -136,12 +143,12 @@ the previous decision, the worse case.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Input-referred noise, estimate from .noise | 0.160 mV | 0.176 mV | 0.114 mV | 0.128 mV | at most 0.6 mV (stretch 0.4 mV) | extracted |
-| Kickback, peak on a top plate | 0.124 mV | 0.064 mV | 0.092 mV | 0.243 mV | at most 1 mV (stretch 0.3 mV) | transistors |
-| Offset sigma at the converter input, 20 mismatch samples | 1.11 mV | | | | at most 1.4 mV | transistors |
-| Nominal offset at the converter input | 0.016 mV | 0.016 mV | 0.016 mV | 0.047 mV | at most 0.5 mV | transistors |
-| Preamplifier and isolation stage time constant | 1.38 ns | 1.72 ns | 1.59 ns | 1.09 ns | at most 1.15 ns (missed) | extracted |
-| Residue after the largest DAC step at the decision, routed control delay | 0.001 LSB | 0.025 LSB | 0.015 LSB | 0.000 LSB | at most 1/16 LSB | transistors |
+| Input-referred noise, estimate from .noise | 0.160 mV | 0.176 mV | 0.114 mV | 0.128 mV | at most 0.6 mV (stretch 0.4 mV) | drawn leaves |
+| Kickback, peak on a top plate | 0.108 mV | 0.056 mV | 0.075 mV | 0.223 mV | at most 1 mV (stretch 0.3 mV) | drawn leaves |
+| Offset sigma at the converter input, 20 mismatch samples | 1.29 mV | | | | at most 1.4 mV | drawn leaves |
+| Nominal offset at the converter input | 0.016 mV | 0.016 mV | 0.047 mV | 0.078 mV | at most 0.5 mV | drawn leaves |
+| Preamplifier and isolation stage time constant | 1.38 ns | 1.72 ns | 1.59 ns | 1.09 ns | at most 1.15 ns (missed, out of reach) | drawn leaves |
+| Residue after the largest DAC step at the decision, routed control delay | 0.001 LSB | 0.031 LSB | 0.023 LSB | 0.001 LSB | at most 1/16 LSB | drawn leaves |
 | Least Vds - Vdsat of the static devices | 182 mV | 161 mV | 158 mV | 200 mV | at least 50 mV | block schematics |
 | Latch decision for 0.2 mV | 0.77 ns | 1.14 ns | 1.22 ns | 0.56 ns | at most 3 ns | block schematics |
 
@@ -186,7 +193,7 @@ track_timing.toml and hokan_core.toml).
 
 The DAC's top plate reads 6.73 fF to avss and nothing to a driver input in its own extraction, and
 the core's top-plate runs add 2.87 fF on the P side and 5.39 fF on the N side, where topn crosses the
-comparator's width to reach its input. Each half-group's step is within DAC_STEP LSB of its weight at every
+comparator's width to reach its input. Each half-group's step is within 0.048 LSB of its weight at every
 corner (`dac_step` bench).
 
 ![Analog core](plots/hokan_analog_layout.png)
@@ -203,14 +210,16 @@ corner (`dac_step` bench).
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Switch Ron, largest of 0.6, 0.9 and 1.2 V | 60.3 ohm | 97.4 ohm | 71.7 ohm | 35.8 ohm | at most 100 ohm | schematic |
-| Switch Ron spread over the same levels | 19.7 ohm | 39.3 ohm | 36.7 ohm | 9.4 ohm | at most 120 ohm | schematic |
-| Least gap between switch clock steps | 240 ps | 338 ps | 377 ps | 167 ps | at least 150 ps | schematic |
-| End of tracking to gates connected | 1058 ps | 1467 ps | 1457 ps | 786 ps | at most 1500 ps | schematic |
+| Switch Ron, largest of 0.6, 0.9 and 1.2 V | 57.7 ohm | 94.9 ohm | 69.2 ohm | 33.1 ohm | at most 100 ohm | drawn switch |
+| Switch Ron spread over the same levels | 19.8 ohm | 39.5 ohm | 36.8 ohm | 9.4 ohm | at most 120 ohm | drawn switch |
+| Least gap between switch clock steps | 217 ps | 314 ps | 345 ps | 163 ps | at least 150 ps | drawn leaves |
+| End of tracking to gates connected | 1002 ps | 1401 ps | 1405 ps | 752 ps | at most 1500 ps | drawn leaves |
+| Half-group step against its weight, largest | 0.040 LSB | 0.033 LSB | 0.033 LSB | 0.048 LSB | at most 1/16 LSB | drawn DAC |
+| Top plate and the longer run, to quiet nets | 12.12 fF | 12.12 fF | 12.12 fF | 12.12 fF | at most 10 fF (missed) | drawn DAC and core |
 
 ## PLOTS
 
-scripts/plot_datasheet.py (`make datasheet`) writes the plots from the records of the spec run: the
+scripts/plot_datasheet.py (`make datasheet`) writes the plots from the records of the CI run: the
 model's spectrum at its lowest-ENOB corner, the spread of its DNL and INL over the 20 mismatch samples
-at tt, the 64 codes of the transistor sine at tt, and the 20 offset samples at tt. The layout is drawn
-from build/layout/comparator.gds by scripts/plot_layout.py (`make layout_plot`).
+at tt, the 64 codes of the transistor sine at tt, and the 20 offset samples at tt. scripts/plot_layout.py
+(`make layout_plot`) draws every drawn block and the core from build/layout/.
