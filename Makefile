@@ -123,7 +123,7 @@ sine: all
 	@echo "codes:"; tr '\n' ' ' < build/signoff/hokan.sim.sine/spec/sine/tt/sine_codes.txt; echo
 
 # LONG SINE
-# 256 conversions on transistors at three corners, outside CI (about an hour each, run side by side).
+# 256 conversions on transistors at three corners, outside CI (about 40 minutes each, run side by side).
 SINE_LONG_CORNERS := tt ss_hot ff_cold
 sine_long: all
 	@mkdir -p build/sine_long

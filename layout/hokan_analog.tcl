@@ -4,7 +4,6 @@
 # above it. The timing sits over the comparator, between the two switches at the DACs' north edges,
 # and the drivers and the comparator's clock and output face south, towards the control.
 set gap 7.0                    ;# DAC to comparator: ibias passes here, and the timing needs the width above
-set timing_clear 2.0           ;# timing to each DAC
 set switch_lift 1.6            ;# switch above the DAC's north edge
 set jog_clear 4.0              ;# lowest sh/cn jog over the top-plate runs
 set timing_shift 1.0           ;# keeps the timing's sh drop clear of the comparator's cn_b drop
@@ -96,14 +95,8 @@ proc edgepin {leaf name side {axis 0}} {
 }
 
 # WIRES
-proc hrun {layer y x1 x2 {w 0.4}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
-}
-proc vrun {layer x y1 y2 {w 0.4}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
-}
+# Horizontal runs are the primitives' hwire; vertical ones overlap their ends by the same 0.2 um.
+proc vrun {layer x y1 y2} { rect $layer [expr {$x - 0.2}] [expr {min($y1,$y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1,$y2) + 0.2}] }
 
 # Vias from one metal to another at a point; a metal passed through gets a pad of its minimum area
 proc stack {x y from to} {
@@ -157,9 +150,9 @@ foreach net {topp topn} dac [list $dac_p $dac_n] dir {1 -1} {
     lassign [pin $dac top 1] ex ey
     lassign [pin $comparator $net] ix iy
     set xv [expr {$ex + $dir * 1.0}]
-    hrun m4 $ey $ex $xv
+    hwire $ey $ex $xv m4
     stack $xv $ey m3 m4
-    hrun m3 $ey $xv $ix
+    hwire $ey $xv $ix m3
     vrun m3 $ix $ey $iy
 }
 
@@ -184,7 +177,7 @@ foreach net {sh_b sh cn cn_b} {
     set yj [expr {$jog_base + $level * $jog_pitch + ([string match cn* $net] ? $cn_lift : 0)}]
     vrun m4 $ax $ay $yj
     stack $ax $yj m3 m4
-    hrun m3 $yj $ax $bx
+    hwire $yj $ax $bx m3
     stack $bx $yj m3 m4
     set yl [expr {$by + 0.6}]
     vrun m4 $bx $yj $yl
@@ -201,7 +194,7 @@ proc rise {net column y} {
     foreach switch [list $switch_p $switch_n] dir {1 -1} {
         lassign [pin $switch $net] sx sy
         set xcol [expr {$sx + $dir * $column}]
-        hrun m2 $sy $sx $xcol
+        hwire $sy $sx $xcol m2
         stack $xcol $sy m2 m4
         vrun m4 $xcol $sy $y
         stack $xcol $y m3 m4
@@ -220,7 +213,7 @@ foreach net {trk trk_b} {
     vrun m4 $ax $ay $ytrk($net)
     stack $ax $ytrk($net) m3 m4
     set xs [list $ax {*}[rise $net [expr {$net eq "trk" ? 2.0 : 1.2}] $ytrk($net)]]
-    hrun m3 $ytrk($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    hwire $ytrk($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] m3
 }
 
 # SUPPLY RING
@@ -235,14 +228,14 @@ foreach net $order index {0 1 2 3} {
     set xe($net) [expr {$nx2 + $ring - $index * 1.0}]
 }
 foreach net $order {
-    hrun m3 $ybus($net) $xw($net) $xe($net)
+    hwire $ybus($net) $xw($net) $xe($net) m3
     set yup [expr {[info exists ynorth($net)] ? $ynorth($net) : $ybus($net)}]
     foreach x [list $xw($net) $xe($net)] {
         vrun m4 $x $ybus($net) [expr {max($yup, [lindex [edgepin $dac_p $net -1] 1])}]
         stack $x $ybus($net) m3 m4
     }
     if {[info exists ynorth($net)]} {
-        hrun m3 $ynorth($net) $xw($net) $xe($net)
+        hwire $ynorth($net) $xw($net) $xe($net) m3
         stack $xw($net) $ynorth($net) m3 m4
         stack $xe($net) $ynorth($net) m3 m4
     }
@@ -252,7 +245,7 @@ foreach net $order {
 foreach net $order {
     foreach dac [list $dac_p $dac_n] x [list $xw($net) $xe($net)] side {-1 1} {
         lassign [edgepin $dac $net $side] sx sy
-        hrun m3 $sy $sx $x
+        hwire $sy $sx $x m3
         stack $x $sy m3 m4
     }
 }
@@ -270,7 +263,7 @@ foreach net {avss avdd} {
 foreach net {avss avdd} {
     lassign [pin $timing $net] rx ry
     set xo [expr {$rx - 0.6 - ($net eq "avdd" ? 0.8 : 0)}]
-    hrun m3 $ry $rx $xo
+    hwire $ry $rx $xo m3
     stack $xo $ry m3 m4
     vrun m4 $xo $ry $ynorth($net)
     stack $xo $ynorth($net) m3 m4
@@ -281,7 +274,7 @@ foreach net {avss avdd} {
 lassign [pin $comparator ibias] bx by
 set xbias [expr {[lindex [dict get $comparator box] 0] - $gap / 2.0}]
 stack $bx $by m2 m4
-hrun m4 $by $bx $xbias
+hwire $by $bx $xbias m4
 vrun m4 $xbias $by [expr {$ybus(vrefn) - 1.5}]
 text ibias $xbias [expr {$ybus(vrefn) - 1.5}] m4
 
@@ -293,7 +286,7 @@ foreach net {clk outp} port {clk cmp} {
 
 lassign [pin $timing trk_in] ix iy
 set xin [expr {$ix + 1.0}]
-hrun m3 $iy $ix $xin
+hwire $iy $ix $xin m3
 stack $xin $iy m3 m4
 vrun m4 $xin $iy [expr {$ynorth(avdd) + 1.5}]
 text trk_in $xin [expr {$ynorth(avdd) + 1.5}] m4

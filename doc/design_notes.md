@@ -682,3 +682,20 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
 - A trk tail accelerator (an NMOS from trk to avss driven from the sense) latched trk low when tracking
   restarted, and gated through trk_b it only added load. Dropped. With 1 um start-edge devices cn_b
   finished rising after trk_b fell at ff_cold, so the cn NMOS is 2 um and the cn_b PMOS 3 um.
+
+## Drawing the DAC and the sampling switch
+
+- Seen: the first DAC layout had no active units in its GDS, and DRC showed only met3 minimum-area
+  errors on lone via2 pads. Cause: the unit cell was built under one name and placed under another.
+  Fix: one name for both.
+- Seen: Magic's wide-metal spacing rule (met3.3c) failed where the avss ring joined dummy plates 3.11 um
+  wide. Fix: the dummies' plates are 2.7 um and the ring band starts at their outer edges.
+- Seen: met1 spacing errors in the DAC drivers. Cause: the finger pitch was taken as L + 0.29 um, the
+  comparator's, where the kit's generator uses 0.48 um at L = 0.15 um. Fix: the real pitch, and a
+  stripe via whose extra met1 runs along the stripe.
+- Seen: one pfet finger floated in LVS (nf = 3, 3.335 um fingers). Cause: its gate strap landed off the
+  5 nm grid, where the kit's via procedure draws nothing for a 0.255 um box. Fix: the strap height is
+  snapped to the grid.
+- Seen: the first sampling switch wiring put 11 fF on its top-plate node, 6.8 fF of it to vin. Cause:
+  3 um met2 buses across the middle of the fingers. Fix: the fingers are fed from opposite ends by
+  0.8 um bars, 9.2 fF in all, of which about 7.7 fF is the generator's own strip geometry.
