@@ -37,6 +37,27 @@ rtc2 code2_s tc2 50
 rtc1 code1_s tc1 50
 rtc0 code0_s tc0 50
 
+* CALIBRATION PORT AND MODE
+vidle idle_s 0 0
+rcal_we idle_s cal_we 50
+rca3 idle_s ca3 50
+rca2 idle_s ca2 50
+rca1 idle_s ca1 50
+rca0 idle_s ca0 50
+rcw11 idle_s cw11 50
+rcw10 idle_s cw10 50
+rcw9 idle_s cw9 50
+rcw8 idle_s cw8 50
+rcw7 idle_s cw7 50
+rcw6 idle_s cw6 50
+rcw5 idle_s cw5 50
+rcw4 idle_s cw4 50
+rcw3 idle_s cw3 50
+rcw2 idle_s cw2 50
+rcw1 idle_s cw1 50
+rcw0 idle_s cw0 50
+.include benches/boot_low.spice
+
 * INPUT
 * Bench DAC: the tester's level word, two's complement in 1/128 LSB, weighted and summed.
 alevel [level14_t level13_t level12_t level11_t level10_t level9_t level8_t level7_t
@@ -56,7 +77,9 @@ rinn vinn_s vinn 50
 
 * CONVERTER
 xadc vinp vinn vrefp vrefn ibias clk rst_n test_mode tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0
-+ d7 d6 d5 d4 d3 d2 d1 d0 valid decision decision_valid avdd 0 dvdd 0 hokan_adc
++ boot cal_we ca3 ca2 ca1 ca0 cw11 cw10 cw9 cw8 cw7 cw6 cw5 cw4 cw3 cw2 cw1 cw0
++ d7 d6 d5 d4 d3 d2 d1 d0 valid decision decision_valid
++ cc11 cc10 cc9 cc8 cc7 cc6 cc5 cc4 cc3 cc2 cc1 cc0 cal_valid avdd 0 dvdd 0 hokan_adc
 
 * ESTIMATES
 binput input_lsb 0 v = (v(vinp_s) - v(vinn_s)) / {lsb}

@@ -16,10 +16,15 @@ module control_reset;
   logic [6:0] dac_p_rp, dac_p_rn, dac_n_rp, dac_n_rn;
   logic [7:0] data;
   logic       valid, decision, decision_valid;
+  logic       boot, cal_we, sample_boot;
+  logic [3:0] cal_addr;
+  logic [11:0] cal_wdata;
+  logic [11:0] cal_code;
+  logic       cal_valid;
 
   sar_control control (
-    .clk, .rst_n, .cmp, .test_mode, .test_code, .trk, .dac_p_rp, .dac_p_rn, .dac_n_rp, .dac_n_rn,
-    .data, .valid, .decision, .decision_valid
+    .clk, .rst_n, .cmp, .test_mode, .test_code, .boot, .cal_we, .cal_addr, .cal_wdata, .trk, .sample_boot,
+    .dac_p_rp, .dac_p_rn, .dac_n_rp, .dac_n_rn, .data, .valid, .decision, .decision_valid, .cal_code, .cal_valid
   );
 
   integer seed = 11;

@@ -149,7 +149,7 @@ def sampling_frames():
     return frames
 
 
-def sampling_deck():
+def sampling_deck(boot=False):
     frames = sampling_frames()
     charge_start = len(frames) * FRAME + 5.0
     stop = charge_start + 20.0
@@ -179,6 +179,7 @@ def sampling_deck():
              ".include netlist/hokan_analog.spice",
              ".include netlist/hokan_adc.spice",
              ".include benches/bench_sources.spice",
+             f".include benches/boot_{'high' if boot else 'low'}.spice",
              "",
              "* INPUT",
              f"vinp vinp_s 0 pwl({vinp})",
@@ -217,7 +218,7 @@ def sampling_deck():
               "* Latch clock held low, so that no kick lands on the plates while they are read.",
               "vlatch latch_s 0 0",
               "rlatch latch_s latch_clk 50",
-              f"xanalog vinp vinn vrefp vrefn ibias latch_clk trk_in cmp {p_lines}",
+              f"xanalog vinp vinn vrefp vrefn ibias latch_clk trk_in boot cmp {p_lines}",
               f"+ {n_lines} avdd 0 hokan_analog",
               "",
               ".options reltol=1e-4",
@@ -308,14 +309,16 @@ def sampling_parameters(figures, temperature):
 
 
 # ALL BLOCKS
-def extract(folder):
-    """Simulate every block at this corner and sample and return the model's parameters."""
+def extract(folder, boot=False):
+    """Simulate every block at this corner and sample and return the model's parameters.
+
+    With boot the sampling deck runs the switches bootstrapped; the other blocks do not see the mode."""
     header = signoff_file("SIGNOFF_HEADER")
     netlist = signoff_file("SIGNOFF_NETLIST")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     folder = Path(folder)
 
-    sampling_text, sampling_names = sampling_deck()
+    sampling_text, sampling_names = sampling_deck(boot)
     decks = {"sampling": prepare(sampling_text, header, netlist, folder)}
     for bench in BLOCK_BENCHES:
         decks[bench] = prepare((ROOT / "benches" / f"{bench}.sp").read_text(), header, netlist, folder)

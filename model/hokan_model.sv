@@ -9,13 +9,19 @@ module hokan_model (
   input  logic       rst_n,
   input  logic       test_mode,
   input  logic [7:0] test_code,
+  input  logic       boot,
+  input  logic       cal_we,
+  input  logic [3:0] cal_addr,
+  input  logic [11:0] cal_wdata,
   output logic [7:0] data,
   output logic       valid,
   output logic       decision,
-  output logic       decision_valid
+  output logic       decision_valid,
+  output logic [11:0] cal_code,
+  output logic       cal_valid
 );
 
-  logic       cmp, trk;
+  logic       cmp, trk, sample_boot;
   logic [6:0] dac_p_rp, dac_p_rn, dac_n_rp, dac_n_rn;
 
   hokan_analog_model analog (
@@ -23,8 +29,8 @@ module hokan_model (
   );
 
   sar_control control (
-    .clk, .rst_n, .cmp, .test_mode, .test_code, .trk, .dac_p_rp, .dac_p_rn, .dac_n_rp, .dac_n_rn,
-    .data, .valid, .decision, .decision_valid
+    .clk, .rst_n, .cmp, .test_mode, .test_code, .boot, .cal_we, .cal_addr, .cal_wdata, .trk, .sample_boot,
+    .dac_p_rp, .dac_p_rn, .dac_n_rp, .dac_n_rn, .data, .valid, .decision, .decision_valid, .cal_code, .cal_valid
   );
 
 endmodule

@@ -20,9 +20,14 @@ module model_bench;
   logic [7:0] test_code = '0;
   logic [7:0] data;
   logic       valid, decision, decision_valid;
+  logic       boot = 1'b0, cal_we = 1'b0;
+  logic [3:0] cal_addr = '0;
+  logic [11:0] cal_wdata = '0;
+  logic [11:0] cal_code;
+  logic       cal_valid;
 
-  hokan_model dut (.vin, .slope, .clk, .rst_n, .test_mode, .test_code, .data, .valid, .decision,
-                   .decision_valid);
+  hokan_model dut (.vin, .slope, .clk, .rst_n, .test_mode, .test_code, .boot, .cal_we, .cal_addr, .cal_wdata,
+                   .data, .valid, .decision, .decision_valid, .cal_code, .cal_valid);
 
   // 4 ns high, 16 ns low, as the bench clock of the converter.
   localparam real HIGH_TIME = 4.0;

@@ -1,7 +1,7 @@
 * Hokan-Monitor analog core
 
 * ANALOG CORE
-.subckt hokan_analog vinp vinn vrefp vrefn ibias clk trk_in cmp
+.subckt hokan_analog vinp vinn vrefp vrefn ibias clk trk_in boot cmp
 + pr6 pr5 pr4 pr3 pr2 pr1 pr0 pn6 pn5 pn4 pn3 pn2 pn1 pn0
 + nr6 nr5 nr4 nr3 nr2 nr1 nr0 nn6 nn5 nn4 nn3 nn2 nn1 nn0 avdd avss
 xtiming trk_in trk trk_b sh sh_b cn cn_b avdd avss track_timing

@@ -8,7 +8,12 @@ module sar_control (
   input  logic       cmp,
   input  logic       test_mode,
   input  logic [7:0] test_code,
+  input  logic       boot,
+  input  logic       cal_we,
+  input  logic [3:0] cal_addr,
+  input  logic [11:0] cal_wdata,
   output logic       trk,
+  output logic       sample_boot,
   output logic [6:0] dac_p_rp,
   output logic [6:0] dac_p_rn,
   output logic [6:0] dac_n_rp,
@@ -16,7 +21,9 @@ module sar_control (
   output logic [7:0] data,
   output logic       valid,
   output logic       decision,
-  output logic       decision_valid
+  output logic       decision_valid,
+  output logic [11:0] cal_code,
+  output logic       cal_valid
 );
 
   localparam logic [3:0] LAST_CYCLE = 4'd9;
@@ -32,6 +39,17 @@ module sar_control (
   logic [6:0] switched;                // groups above the lowest set bit of code
   logic [6:0] conv_rp, conv_rn;        // conversion state
   logic [6:0] test_rp, test_rn;        // tester state
+  logic signed [7:0] cal_offset;       // 1/16 LSB
+  logic signed [5:0] cal_down [7];     // deviation of each group's falling step, 1/16 LSB
+  logic signed [5:0] cal_up [7];       // deviation of each group's rising step, 1/16 LSB
+  logic [14:0] bank_clock;             // gated, one a register
+  logic signed [13:0] sum;             // input estimate, 1/16 LSB
+  logic signed [13:0] step;
+  logic       pending;                 // a registered decision waits to be added
+  logic       pending_last;            // the last decision of the frame waits
+  logic       pending_bit;
+  logic [2:0] pending_group;
+  logic       written;                 // a register was written while this frame's sum was formed
 
   // RESET SYNCHRONISER
   always_ff @(negedge clk or negedge rst_n)
@@ -63,11 +81,13 @@ module sar_control (
   // Pins are taken only as tracking starts; the frame that follows reset is a conversion.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      tester <= 1'b0;
-      code   <= '0;
+      tester      <= 1'b0;
+      code        <= '0;
+      sample_boot <= 1'b0;
     end else if (cycle == FRAME_START) begin
-      tester <= test_mode;
-      code   <= test_code;
+      tester      <= test_mode;
+      code        <= test_code;
+      sample_boot <= boot;
     end
 
   // CONVERSION
@@ -142,6 +162,95 @@ module sar_control (
       if (cycle >= 4'd1 && cycle <= FRAME_START)
         decision <= cmp;
       decision_valid <= tester && (cycle >= 4'd2) && (cycle <= FRAME_START);
+    end
+
+  // CALIBRATION BANK
+  // Each register has its own clock, gated by its write enable, so that the bank draws no clock
+  // power between writes. The enable is latched while clk is high, so a gated clock only ever
+  // falls with clk.
+  for (genvar index = 0; index < 15; index++) begin : bank_gate
+    logic enable_latched;
+    always_latch
+      if (clk)
+        enable_latched = cal_we && cal_addr == 4'(index);
+    assign bank_clock[index] = clk | ~enable_latched;
+  end
+
+  always_ff @(negedge bank_clock[0] or negedge reset_n)
+    if (!reset_n)
+      cal_offset <= '0;
+    else
+      cal_offset <= cal_wdata[7:0];
+
+  for (genvar g = 0; g < 7; g++) begin : bank_steps
+    always_ff @(negedge bank_clock[1 + g] or negedge reset_n)
+      if (!reset_n)
+        cal_down[g] <= '0;
+      else
+        cal_down[g] <= cal_wdata[5:0];
+
+    always_ff @(negedge bank_clock[8 + g] or negedge reset_n)
+      if (!reset_n)
+        cal_up[g] <= '0;
+      else
+        cal_up[g] <= cal_wdata[5:0];
+  end
+
+  // CALIBRATED SUM
+  // Each decision is added one cycle after it is registered, so no adder sits behind cmp. A rising
+  // step adds its weight to the estimate and a falling step takes it away; the last decision adds or
+  // takes half an LSB, which puts the estimate at the centre of its bin.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      pending       <= 1'b0;
+      pending_last  <= 1'b0;
+      pending_bit   <= 1'b0;
+      pending_group <= '0;
+    end else begin
+      pending       <= deciding && !tester;
+      pending_last  <= cycle == FRAME_START && !tester;
+      pending_bit   <= cmp;
+      pending_group <= group;
+    end
+
+  always_comb
+    if (pending_bit)
+      step = (14'sd16 <<< pending_group) + 14'(cal_up[pending_group]);
+    else
+      step = -(14'sd16 <<< pending_group) - 14'(cal_down[pending_group]);
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n)
+      sum <= '0;
+    else if (cycle == 4'd0)
+      sum <= 14'sd2048 + 14'(cal_offset);
+    else if (pending)
+      sum <= sum + step;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n)
+      written <= 1'b0;
+    else if (cycle == 4'd0)
+      written <= cal_we;
+    else
+      written <= written || cal_we;
+
+  // CALIBRATED RESULT
+  // The sum is carried in 14 bits and saturates into the 12 bits of cal_code at both ends.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      cal_code  <= '0;
+      cal_valid <= 1'b0;
+    end else begin
+      cal_valid <= pending_last && !written;
+      if (pending_last) begin
+        if (sum + (pending_bit ? 14'sd8 : -14'sd8) < 0)
+          cal_code <= '0;
+        else if (sum + (pending_bit ? 14'sd8 : -14'sd8) > 14'sd4095)
+          cal_code <= 12'd4095;
+        else
+          cal_code <= 12'(sum + (pending_bit ? 14'sd8 : -14'sd8));
+      end
     end
 
 endmodule

@@ -9,11 +9,17 @@ from pathlib import Path
 SUBCKT = "sar_control"
 PORTS = (["clk", "rst_n", "cmp", "test_mode"]
          + [f"tc{bit}" for bit in range(7, -1, -1)]
-         + ["trk"]
+         + ["boot", "cal_we"]
+         + [f"ca{bit}" for bit in range(3, -1, -1)]
+         + [f"cw{bit}" for bit in range(11, -1, -1)]
+         + ["trk", "sample_boot"]
          + [f"{short}{bit}" for short in ("pr", "pn", "nr", "nn") for bit in range(6, -1, -1)]
          + [f"d{bit}" for bit in range(7, -1, -1)]
-         + ["valid", "decision", "decision_valid", "dvdd", "dvss"])
-VECTORS = {"test_code": "tc", "dac_p_rp": "pr", "dac_p_rn": "pn", "dac_n_rp": "nr", "dac_n_rn": "nn", "data": "d"}
+         + ["valid", "decision", "decision_valid"]
+         + [f"cc{bit}" for bit in range(11, -1, -1)]
+         + ["cal_valid", "dvdd", "dvss"])
+VECTORS = {"test_code": "tc", "cal_addr": "ca", "cal_wdata": "cw", "dac_p_rp": "pr", "dac_p_rn": "pn",
+           "dac_n_rp": "nr", "dac_n_rn": "nn", "data": "d", "cal_code": "cc"}
 SUPPLIES = {"VPWR": "dvdd", "VPB": "dvdd", "VGND": "dvss", "VNB": "dvss"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -157,13 +163,16 @@ def convert(netlist, kit, out, cell_file):
         devices += transistors(text)
     lines += [f".ends {SUBCKT}", ""]
 
+    # An output must come from a cell. The top bits of cal_wdata are wider than any register and
+    # reach nothing, as an open input pin of the block.
     missing = [bit for bit in port_bits if root(bit) not in driven]
-    if missing:
-        fail(f"{netlist}: ports {missing} reach no cell")
+    outputs = [bit for bit in missing if widths[bit.split("[")[0]][0] == "output"]
+    if outputs:
+        fail(f"{netlist}: outputs {outputs} reach no cell")
 
     out.write_text("\n".join(lines))
     cell_file.write_text("\n\n".join(cells[cell][1] for cell in sorted(used)) + "\n")
-    return count, devices, used
+    return count, devices, used, [bit for bit in missing if bit not in outputs]
 
 
 def main():
@@ -174,8 +183,9 @@ def main():
     args = parser.parse_args()
 
     cell_file = args.output.with_name(args.output.stem + "_cells.spice")
-    count, devices, used = convert(args.netlist, args.kit, args.output, cell_file)
+    count, devices, used, unused = convert(args.netlist, args.kit, args.output, cell_file)
     print(f"cells = {count}")
+    print(f"unused inputs = {' '.join(unused) or 'none'}")
     print(f"transistors = {devices}")
     for cell in sorted(used):
         print(f"  {cell} {used[cell]}")

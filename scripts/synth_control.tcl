@@ -13,7 +13,7 @@ yosys synth -top sar_control -flatten
 # because the kit has a negative-edge flop with reset only in size 1.
 yosys dfflibmap -liberty $liberty \
     -dont_use *dfrtn* -dont_use *dfbbn* -dont_use *dfbbp* -dont_use *dfsbp* -dont_use *dfrbp* \
-    -dont_use *dfxbp* -dont_use *edf* -dont_use *sdf* -dont_use *lpflow* -dont_use *dl*
+    -dont_use *dfxbp* -dont_use *edf* -dont_use *sdf* -dont_use *lpflow* -dont_use *dlr* -dont_use *dlxb* -dont_use *dlxtn* -dont_use *dlclkp* -dont_use *dlygate*
 yosys opt_merge
 
 # LOGIC

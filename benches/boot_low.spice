@@ -1,0 +1,3 @@
+* Sampling mode pin: transmission gate.
+vboot boot_s 0 0
+rboot boot_s boot 50
