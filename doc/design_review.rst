@@ -5,8 +5,10 @@ The plan was reviewed before design work by reading it against the specification
 cases worked by hand and no simulation. A second reading of the plan added cases 9 and 10, and a
 reading of the first converter on transistors, with its corner results, added cases 11 to 13. Case 14
 came from reading the control's timing while tester mode was built, case 15 from the routed
-control's timing, and case 16 from a review of the plan for drawing the DAC. Each fault
-below is listed with its severity, the fix taken into the design, and the run that covers it.
+control's timing, and case 16 from a review of the plan for drawing the DAC. Cases 17 to 20 came
+from a review of the plan for the bootstrapped sampling mode and the foreground calibration, with a
+few short runs of the built switch and of the kit's flip-flops. Each fault below is listed with its
+severity, the fix taken into the design, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +173,42 @@ below is listed with its severity, the fix taken into the design, and the run th
        to avss and its largest coupling to a switching net, printed); row ``top_plate_load``;
        ``full_scale`` at every corner on the extracted leaves; ``dc_inputs`` on the extracted core
        (signoff/hokan_core.toml); the planted DAC fault of signoff/cdac.toml.
+   * - 17
+     - high
+     - Fifteen 12-bit calibration registers on the free-running clock add about 200 flops. A kit
+       ``dfrtp_1`` that holds its value still costs about 1.2 uW with its share of the clock driver
+       (the control's 55 flops drew 84 uW), so the power at tt would rise from 313 uW to about 550 uW,
+       against 400 uW.
+     - The bank holds each step's deviation from its binary weight (6 bits signed) and the offset
+       (8 bits), 92 bits, and each register has its own clock, gated by its write enable through a
+       latch, so the bank is clocked only when written. The control with calibration is budgeted at
+       100 uW.
+     - ``power`` at tt with the calibration logic in the synthesised control; the ``flow`` bench's
+       figures with the bank (``setup_slack``, ``hold_slack``, ``flow_violations``).
+   * - 18
+     - high
+     - With the reset values cal_code runs from 8 to 4088, half an LSB from each end of 12 bits.
+       Calibrated at ss_cold (full scale +0.25%), code 255 reads 4093 before the offset, and an offset
+       of +0.86 mV wraps it to the bottom of the range; code 0 wraps below -0.86 mV.
+     - The sum is carried in 14 bits signed and saturates into cal_code at 0 and 4095.
+     - ``logic_bench`` at both ends of the range with every step 2% off and offsets of +4 and -4 LSB.
+   * - 19
+     - high
+     - A calibrated DC input within 1/4 LSB of the applied input cannot be met by one conversion,
+       because the input lands in a bin about 1 LSB wide and calibration only relabels the bin. At
+       ss_cold without mismatch the centre of code 250 falls in a bin from 122.31 to 123.31 LSB, and
+       its calibrated value is 0.31 LSB from the input.
+     - Calibration is judged on what it can make exact: cal_code / 16 of every code lies within 1/8 LSB
+       of the centre of that code's bin, from servoed transitions, at the corner where it was done.
+     - ``cal_centre_error`` from the ``model`` bench over codes 1 to 254 at every corner and in 20
+       mismatch samples; ``make calibrate`` on transistors at the eight DC inputs.
+   * - 20
+     - medium
+     - Adding the selected step on the edge that registers the decision puts a 12-bit addition behind
+       cmp, which arrives 2 ns after the rising edge and left 0.315 ns of slack at ss_n40C_1v60. A
+       ripple adder after cmp takes about 3.2 ns there, and even a multiplexer between precomputed
+       sums at least 0.55 ns.
+     - The sum adds each decision one cycle after it is registered, a 20 ns path, and cal_code has
+       its own cal_valid one cycle after valid.
+     - ``setup_slack`` from the ``flow`` bench with the calibration logic; ``logic_bench`` (the sum
+       against the bench's own reference, and the timing of cal_valid).

@@ -42,10 +42,10 @@ def spectrum(run, out):
          f"SFDR {figures['sfdr_dbc']:.1f} dBc", out / "sine_spectrum_tt.png")
 
 
-def model_spectrum(run, out):
+def model_spectrum(run, out, bench="model", mode=""):
     """Model spectrum at the corner with the lowest ENOB."""
     worst = None
-    for path in sorted((run / "spec" / "model").glob("*/sine_codes.txt")):
+    for path in sorted((run / "spec" / bench).glob("*/sine_codes.txt")):
         if "sample" in path.parent.name:
             continue
         codes = [int(line) for line in path.read_text().split()]
@@ -53,7 +53,7 @@ def model_spectrum(run, out):
         if worst is None or figures["enob"] < worst[2]["enob"]:
             worst = (path.parent.name, codes, figures)
     if worst is None:
-        raise SystemExit(f"{run}: no model sine records")
+        raise SystemExit(f"{run}: no {bench} sine records")
     corner, codes, figures = worst
     power = power_spectrum(codes)
     db = 10 * np.log10(np.maximum(power / power.max(), 1e-14))
@@ -63,8 +63,8 @@ def model_spectrum(run, out):
     ax.plot(freq, db, lw=0.6)
     ax.set_ylim(-120, 5)
     save(fig, ax, "frequency (MHz)", "dB relative to the tone",
-         f"model, {len(codes)} conversions at {corner} (lowest ENOB): ENOB {figures['enob']:.2f} bit, "
-         f"SFDR {figures['sfdr_dbc']:.1f} dBc", out / "model_spectrum.png")
+         f"model{mode}, {len(codes)} conversions at {corner} (lowest ENOB): ENOB {figures['enob']:.2f} bit, "
+         f"SFDR {figures['sfdr_dbc']:.1f} dBc", out / f"{bench}_spectrum.png")
 
 
 def linearity(run, out):
@@ -118,6 +118,7 @@ def main():
     spectrum(run, out)
     offsets(run, out)
     model_spectrum(run, out)
+    model_spectrum(run, out, "model_boot", " in boot mode")
     linearity(run, out)
 
 
