@@ -23,6 +23,9 @@ T {trk} -55 -6 0 0 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=trk_b dir=in}
 L 4 -80 20 -60 20 {}
 T {trk_b} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=boot dir=in}
+L 4 -80 40 -60 40 {}
+T {boot} -55 34 0 0 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=avdd dir=inout}
 L 4 80 40 60 40 {}
 T {avdd} 55 34 0 1 0.2 0.2 {}

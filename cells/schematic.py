@@ -3,15 +3,19 @@ PINS = {"nmos": [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)],
         "pmos": [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)],
         "cap": [("c0", 0, -30), ("c1", 0, 30)]}
 MODEL = {"nfet_03v3_nvt": "nmos", "nfet_01v8": "nmos", "pfet_01v8": "pmos", "pfet_01v8_lvt": "pmos",
-         "nfet_01v8_lvt": "nmos"}
+         "nfet_01v8_lvt": "nmos", "nfet_g5v0d10v5": "nmos", "pfet_g5v0d10v5": "pmos", "cap_mim_m3_1": "cap"}
 
 def fet(name, model, d, g, s, b, w, l, nf=1, note=""):
     return dict(kind=MODEL[model], name=name, model=model, nets=[d, g, s, b], w=w, l=l, nf=nf, note=note)
 
+def cap(name, model, top, bottom, w, l, note=""):
+    return dict(kind=MODEL[model], name=name, model=model, nets=[top, bottom], w=w, l=l, note=note)
+
+
 def write(folder, name, ports, devices, texts=(), columns=6):
     """Schematic and symbol of one cell, its devices joined by net labels.
 
-    ports: (name, "in" | "out" | "inout"); devices: from fet()."""
+    ports: (name, "in" | "out" | "inout"); devices: from fet() and cap()."""
     texts = (f"Written by cells/{name}.py. Edit the script and run it again, never this file.", *texts)
     path = f"{folder}/{name}"
     out = [HEAD.rstrip("\n")]
@@ -22,8 +26,12 @@ def write(folder, name, ports, devices, texts=(), columns=6):
         out.append("C {devices/%s.sym} %d %d 0 0 {name=p%d lab=%s}" % (sym, -200, 40 * i, i + 1, port))
     for i, dev in enumerate(devices):
         x, y = 200 * (i % columns), 200 * (i // columns)
-        out.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s\nL=%s\nW=%s\nnf=%d\nmult=1\nmodel=%s\nspiceprefix=X\n}"
-                   % (dev["model"], x, y, dev["name"], dev["l"], dev["w"], dev["nf"], dev["model"]))
+        if dev["kind"] == "cap":
+            out.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s model=%s W=%s L=%s MF=1 spiceprefix=X}"
+                       % (dev["model"], x, y, dev["name"], dev["model"], dev["w"], dev["l"]))
+        else:
+            out.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s\nL=%s\nW=%s\nnf=%d\nmult=1\nmodel=%s\nspiceprefix=X\n}"
+                       % (dev["model"], x, y, dev["name"], dev["l"], dev["w"], dev["nf"], dev["model"]))
         for (pin, px, py), net in zip(PINS[dev["kind"]], dev["nets"]):
             out.append("C {devices/lab_pin.sym} %d %d 0 %d {name=l_%s_%s sig_type=std_logic lab=%s}"
                        % (x + px, y + py, 0 if pin == "G" else 1, dev["name"].lower(), pin, net))

@@ -70,23 +70,26 @@ proc sideways {x y l x1 x2} {
 # SINGLE DEVICES
 # Drain and source leave sideways in m1 at mid-height, the gate towards the channel between the
 # nfet and pfet rows, and the ring's m1 strip on the far side. Each exit ends in a via1.
+# A device's body pin is its ring, on avdd or avss unless body names another net. The thick-oxide
+# devices' rings sit further in from their boxes, behind the wider well and implant margins.
 set pins {}
 set verticals {}
 set spans {}
-proc single {kind x y w l drain gate source {flip 0}} {
+proc single {kind x y w l drain gate source {flip 0} {body ""}} {
     global pins
     set p [string match *pfet* $kind]
     set box [place $kind $x $y [list w $w l $l nf 1 [expr {$p ? "viagt" : "viagb"}] 100]]
     lassign $box x1 y1 x2 y2
     lassign [sideways $x $y $l $x1 $x2] xl xr
+    set thick [string match *g5v0d10v5 $kind]
     if {$p} {
         set pad [expr {$y - $w / 2.0 - 0.32}]
         set yg [expr {$y1 - 0.35}]
-        set yring [expr {$y2 - 0.265}]
+        set yring [expr {$y2 - ($thick ? 0.475 : 0.265)}]
     } else {
         set pad [expr {$y + $w / 2.0 + 0.275}]
         set yg [expr {$y2 + 0.35}]
-        set yring [expr {$y1 + 0.265}]
+        set yring [expr {$y1 + ($thick ? 0.325 : 0.265)}]
     }
     rect m1 [expr {$x - 0.15}] $pad [expr {$x + 0.15}] $yg
     set spare [expr {$p ? $y + $w / 2.0 + 0.32 : $y - $w / 2.0 - 0.275}]
@@ -94,12 +97,13 @@ proc single {kind x y w l drain gate source {flip 0}} {
     via1 $x $yg
     via1 $x $yring
     if {$flip} { lassign [list $drain $source] source drain }
-    lappend pins [list $drain $xl $y] [list $gate $x $yg] [list $source $xr $y] [list [expr {$p ? "avdd" : "avss"}] $x $yring]
+    if {$body eq ""} { set body [expr {$p ? "avdd" : "avss"}] }
+    lappend pins [list $drain $xl $y] [list $gate $x $yg] [list $source $xr $y] [list $body $x $yring]
     return $box
 }
 
 # Columns of single devices from x: each column is {pfet nfet}, either may be {}, and each device
-# is {kind w l drain gate source flip}. A column's pfet and nfet share drain and gate nets where
+# is {kind w l drain gate source flip ?body?}. A column's pfet and nfet share drain and gate nets where
 # they can, so that their m2 drops into the channel stay apart.
 proc halfwidth {device} {
     lassign $device kind w l

@@ -2,6 +2,7 @@
 set mn_w 50;  set mn_l 0.5;  set mn_nf 5     ;# native MN, 10 um fingers
 set mp_w 1;   set mp_l 0.35                  ;# MP
 set gap_well 1.0                             ;# MP's nwell to MN's ring
+set cb_side 20                               ;# bootstrap MIM, 0.81 pF
 
 # SETUP
 drc off
@@ -70,7 +71,7 @@ vwire $xl $yp $ybar_vin
 rect m2 [expr {$xr - 0.13}] [expr {$ybar_top - $bar_h / 2.0}] $xeast [expr {$ybar_top + $bar_h / 2.0}]
 
 # SOUTH EXITS
-# trk and trk_b stay east of the vin column, and avss leaves east of trk.
+# MN's gate, MP's gate and the two rings leave south on m2, rise to m4 and drop to the bootstrap rows.
 set ysouth [expr {$ny1 - 0.7}]
 set yring_n [expr {$ny1 + 0.325}]
 set xvss [expr {$xn + 1.6}]
@@ -81,13 +82,149 @@ vwire $xvss $ysouth $yring_n
 vwire $xp $ysouth $ygate_p
 vwire $xvdd $ysouth $yring_p
 
-# LABELS
-set ylabel [expr {$ysouth + 0.3}]
-set labels [list vin [expr {$xl + 0.2}] $ybar_vin top [expr {$xeast - 0.2}] $ybar_top \
-    trk $xn $ylabel trk_b $xp $ylabel avdd $xvdd $ylabel avss $xvss $ylabel]
+# BOOTSTRAP ROWS
+# Two rows of columns under MN, each a pfet row over an nfet row with m3 tracks between them: the
+# thick-oxide devices next to MN, whose gate they drive, and the 1.8 V mode logic below them. The
+# thick pfets' wells sit on boost, so their rings route to the boost track.
+set thick_n sky130_fd_pr__nfet_g5v0d10v5
+set thick_p sky130_fd_pr__pfet_g5v0d10v5
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set thick_columns [list \
+    [list [list $thick_p 2 0.5 boost charge avdd 0 boost] [list $thick_n 1 0.5 charge clamp avss 0]] \
+    [list [list $thick_p 1 0.5 charge boot_b gate 0 boost] [list $thick_n 2 0.5 charge trk_b avss 0]] \
+    [list [list $thick_p 4 0.5 gate trk_b boost 0 boost] [list $thick_n 4 0.5 gate trk_b avss 0]] \
+    [list {} [list $thick_n 4 0.5 gate trk_b avss 0]] \
+    [list {} [list $thick_n 4 0.5 bottom charge vin 0]]]
+set logic_columns [list \
+    [list [list $pfet 0.84 0.15 boot_b boot avdd 0] [list $nfet 0.42 0.15 boot_b boot avss 0]] \
+    [list [list $pfet 0.42 1 clamp trk avdd 0] [list $nfet 0.84 0.15 clamp trk clamp_x 0]] \
+    [list [list $pfet 0.84 0.15 clamp boot avdd 0] [list $nfet 0.84 0.15 clamp_x boot avss 0]] \
+    [list [list $pfet 0.84 0.15 pgate trk avdd 0] [list $nfet 0.84 0.15 pgate trk pgate_x 0]] \
+    [list [list $pfet 0.84 0.15 pgate boot_b avdd 0] [list $nfet 0.84 0.15 pgate_x boot_b avss 1]] \
+    [list {} [list $nfet 1 0.15 bottom clamp avss 0]]]
+
+# Row geometry: gate edges on one line per row, tracks 0.8 um apart between the rows, the body
+# track above the pfets and avss below the nfets.
+set xrow [expr {$nx2 - [width 2.0 $thick_columns] + 2.0}]
+proc rowpair {x ytop gap list names} {
+    global verticals
+    set hp [tallest $list 0]
+    set hn [tallest $list 1]
+    set ybody [expr {$ytop - 0.5}]
+    set yedge_p [expr {$ybody - 1.0 - 2 * $hp}]
+    set yt0 [expr {$yedge_p - 0.95}]
+    set yedge_n [expr {$yt0 - 0.8 * ([llength $names] - 1) - 0.95}]
+    set yvss [expr {$yedge_n - 2 * $hn - 1.0}]
+    foreach column $list {
+        set one [list $column]
+        set x [columns $x [expr {$yedge_p + [tallest $one 0]}] [expr {$yedge_n - [tallest $one 1]}] $gap $one]
+    }
+    set ytracks {}
+    foreach net $names { lappend ytracks $net [expr {$yt0 - 0.8 * [lsearch $names $net]}] }
+    return [list $ybody $ytracks $yvss $x]
+}
+
+set thick_nets {gate boot_b trk_b charge clamp bottom vin}
+lassign [rowpair $xrow [expr {$ysouth - 1.2}] 2.0 $thick_columns $thick_nets] ybody_a tracks_a yvss_a xend_a
+set yavdd_a [expr {$ybody_a + 0.8}]
+tracks $tracks_a
+tracks [list boost $ybody_a avdd $yavdd_a avss $yvss_a]
+
+set spans_a $spans
+set pins {}
+
+set logic_nets {trk boot boot_b clamp clamp_x pgate_x pgate bottom}
+lassign [rowpair $xrow [expr {$yvss_a - 1.0}] 1.4 $logic_columns $logic_nets] yavdd_b tracks_b yvss_b xend_b
+tracks $tracks_b
+tracks [list avdd $yavdd_b avss $yvss_b]
+set spans_b $spans
+
+# BOOTSTRAP CAPACITOR
+# North of MN, beyond the vin bar, turned so that its lower plate's m4 strip faces west.
+set cb [devcell sky130_fd_pr__cap_mim_m3_1 [list w $cb_side l $cb_side]]
+lassign [lindex $cb 1] cbx1 cby1 cbx2 cby2
+set xcb [expr {$nx2 - $cbx2}]
+set ycb [expr {$ny2 + 2.0 - $cby1}]
+box 0 0 0 0
+getcell [lindex $cb 0] 180 child 0 0 parent [um $xcb] [um $ycb]
+set cb_south [expr {$ycb + $cby1}]
+set cb_west [expr {$xcb - $cbx2}]
+
+# COLUMNS
+# Every net that joins rows, the capacitor or the switch runs on m4 in its own column and lands on its
+# m3 tracks, each track lengthened to the column.
+proc land {spans net x} {
+    lassign [dict get $spans $net] xa xb yy
+    hwire $yy [expr {min($xa, $x)}] [expr {max($xb, $x)}]
+    via3 $x $yy
+    return $yy
+}
+proc column {x y1 y2} { rect m4 [expr {$x - 0.15}] [expr {min($y1,$y2) - 0.2}] [expr {$x + 0.15}] [expr {max($y1,$y2) + 0.2}] }
+proc stack_m2_m4 {x y} { via2 $x $y; centred $x $y 0.5 0.5; paint m3; via3 $x $y }
+
+set ypin [expr {$yvss_b - 1.2}]
+set xcol(bottom) [expr {$cb_west + 0.24}]
+set xcol(boost) [expr {$cb_west + 3.0}]
+set xcol(vin) [expr {$xcol(boost) + 1.0}]
+foreach net {trk_b clamp boot_b trk boot avdd} index {0 1 2 3 4 5} { set xcol($net) [expr {$xcol(vin) + 1.0 + $index * 1.0}] }
+
+# capacitor plates: the top plate's m4 sheet from the south, the lower plate's strip from below
+set ya [land $spans_a boost $xcol(boost)]
+column $xcol(boost) $ya [expr {$cb_south + 1.0}]
+set ya [land $spans_a bottom $xcol(bottom)]
+set yb [land $spans_b bottom $xcol(bottom)]
+column $xcol(bottom) $yb [expr {$cb_south + 1.0}]
+
+# input: the vin bar runs west to the cell edge, where the pin is
+set ya [land $spans_a vin $xcol(vin)]
+column $xcol(vin) $ya $ybar_vin
+stack_m2_m4 $xcol(vin) $ybar_vin
+set xwest [expr {$cb_west - 0.3}]
+rect m2 $xwest [expr {$ybar_vin - 0.15}] $xl [expr {$ybar_vin + 0.15}]
+
+# rows to each other and to the pins
+foreach net {clamp boot_b} {
+    column $xcol($net) [land $spans_a $net $xcol($net)] [land $spans_b $net $xcol($net)]
+}
+column $xcol(trk_b) [land $spans_a trk_b $xcol(trk_b)] $ypin
+foreach net {trk boot} { column $xcol($net) [land $spans_b $net $xcol($net)] $ypin }
+column $xcol(avdd) [land $spans_a avdd $xcol(avdd)] [land $spans_b avdd $xcol(avdd)]
+column $xcol(avdd) [land $spans_b avdd $xcol(avdd)] $ypin
+
+# switch to rows: MN's gate and ring, MP's gate and ring
+foreach net {gate avss pgate} x [list $xn $xvss $xp] {
+    stack_m2_m4 $x $ysouth
+    set spans [expr {$net eq "pgate" ? $spans_b : $spans_a}]
+    column $x $ysouth [land $spans $net $x]
+}
+column $xvss [land $spans_a avss $xvss] [land $spans_b avss $xvss]
+column $xvss [land $spans_b avss $xvss] $ypin
+lassign [dict get $spans_a avdd] xa xb yavdd_a
+vwire $xvdd $yavdd_a $ysouth
+via2 $xvdd $yavdd_a
+hwire $yavdd_a $xb $xvdd
+
+# PINS AND LABELS
+# Ports on m2 pads at the south edge, where the core picks them up; the bootstrap nets are labelled
+# on their tracks so that they keep their names through extraction.
+set labels {}
+foreach net {trk_b trk boot avdd avss} {
+    set x [expr {$net eq "avss" ? $xvss : $xcol($net)}]
+    stack_m2_m4 $x $ypin
+    rect m2 [expr {$x - 0.2}] [expr {$ypin - 0.3}] [expr {$x + 0.2}] [expr {$ypin + 0.3}]
+    lappend labels $net $x $ypin
+}
+lappend labels vin $xwest $ybar_vin top [expr {$xeast - 0.2}] $ybar_top
 foreach {name x y} $labels { text $name $x $y m2 }
+foreach {net spans} [list gate $spans_a boost $spans_a charge $spans_a bottom $spans_a pgate $spans_b clamp $spans_b boot_b $spans_b] {
+    lassign [dict get $spans $net] xa xb yy
+    text $net $xa $yy m3
+}
 
 # OUTPUT
+# Two nets' m2 drops that overlap would short, so a clash stops the build before any GDS is written.
+if {[clashes]} { puts stderr "m2 drops of different nets overlap"; exit 1 }
 select top cell
 puts "cell box (um): [lmap v [box values] {magic::i2u $v}]"
 foreach {name x y} $labels { puts "label $name m2 [format {%.3f %.3f} $x $y]" }
