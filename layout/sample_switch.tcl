@@ -105,7 +105,7 @@ set logic_columns [list \
     [list {} [list $nfet 1 0.15 bottom clamp avss 0]]]
 
 # Row geometry: gate edges on one line per row, tracks 0.8 um apart between the rows, the body
-# track above the pfets and avss below the nfets.
+# track above the pfets and avss below the nfets. Nets grouped in braces share a height.
 set xrow [expr {$nx2 - [width 2.0 $thick_columns] + 2.0}]
 proc rowpair {x ytop gap list names} {
     global verticals
@@ -121,7 +121,9 @@ proc rowpair {x ytop gap list names} {
         set x [columns $x [expr {$yedge_p + [tallest $one 0]}] [expr {$yedge_n - [tallest $one 1]}] $gap $one]
     }
     set ytracks {}
-    foreach net $names { lappend ytracks $net [expr {$yt0 - 0.8 * [lsearch $names $net]}] }
+    foreach group $names height [lsort -integer [lmap g $names {lsearch $names $g}]] {
+        foreach net $group { lappend ytracks $net [expr {$yt0 - 0.8 * $height}] }
+    }
     return [list $ybody $ytracks $yvss $x]
 }
 
@@ -134,7 +136,7 @@ tracks [list boost $ybody_a avdd $yavdd_a avss $yvss_a]
 set spans_a $spans
 set pins {}
 
-set logic_nets {trk boot boot_b clamp clamp_x pgate_x pgate bottom}
+set logic_nets {trk boot boot_b clamp {clamp_x pgate_x} pgate bottom}
 lassign [rowpair $xrow [expr {$yvss_a - 1.0}] 1.4 $logic_columns $logic_nets] yavdd_b tracks_b yvss_b xend_b
 tracks $tracks_b
 tracks [list avdd $yavdd_b avss $yvss_b]
@@ -163,11 +165,10 @@ proc land {spans net x} {
 proc column {x y1 y2} { rect m4 [expr {$x - 0.15}] [expr {min($y1,$y2) - 0.2}] [expr {$x + 0.15}] [expr {max($y1,$y2) + 0.2}] }
 proc stack_m2_m4 {x y} { via2 $x $y; centred $x $y 0.5 0.5; paint m3; via3 $x $y }
 
-set ypin [expr {$yvss_b - 1.2}]
 set xcol(bottom) [expr {$cb_west + 0.24}]
 set xcol(boost) [expr {$cb_west + 3.0}]
 set xcol(vin) [expr {$xcol(boost) + 1.0}]
-foreach net {trk_b clamp boot_b trk boot avdd} index {0 1 2 3 4 5} { set xcol($net) [expr {$xcol(vin) + 1.0 + $index * 1.0}] }
+foreach net {clamp boot_b avdd} index {0 1 2} { set xcol($net) [expr {$xcol(vin) + 1.0 + $index * 1.0}] }
 
 # capacitor plates: the top plate's m4 sheet from the south, the lower plate's strip from below
 set ya [land $spans_a boost $xcol(boost)]
@@ -180,17 +181,14 @@ column $xcol(bottom) $yb [expr {$cb_south + 1.0}]
 set ya [land $spans_a vin $xcol(vin)]
 column $xcol(vin) $ya $ybar_vin
 stack_m2_m4 $xcol(vin) $ybar_vin
-set xwest [expr {$cb_west - 0.3}]
+set xwest [expr {$xrow - 1.5}]
 rect m2 $xwest [expr {$ybar_vin - 0.15}] $xl [expr {$ybar_vin + 0.15}]
 
 # rows to each other and to the pins
 foreach net {clamp boot_b} {
     column $xcol($net) [land $spans_a $net $xcol($net)] [land $spans_b $net $xcol($net)]
 }
-column $xcol(trk_b) [land $spans_a trk_b $xcol(trk_b)] $ypin
-foreach net {trk boot} { column $xcol($net) [land $spans_b $net $xcol($net)] $ypin }
 column $xcol(avdd) [land $spans_a avdd $xcol(avdd)] [land $spans_b avdd $xcol(avdd)]
-column $xcol(avdd) [land $spans_b avdd $xcol(avdd)] $ypin
 
 # switch to rows: MN's gate and ring, MP's gate and ring
 foreach net {gate avss pgate} x [list $xn $xvss $xp] {
@@ -199,24 +197,24 @@ foreach net {gate avss pgate} x [list $xn $xvss $xp] {
     column $x $ysouth [land $spans $net $x]
 }
 column $xvss [land $spans_a avss $xvss] [land $spans_b avss $xvss]
-column $xvss [land $spans_b avss $xvss] $ypin
 lassign [dict get $spans_a avdd] xa xb yavdd_a
 vwire $xvdd $yavdd_a $ysouth
 via2 $xvdd $yavdd_a
 hwire $yavdd_a $xb $xvdd
 
 # PINS AND LABELS
-# Ports on m2 pads at the south edge, where the core picks them up; the bootstrap nets are labelled
-# on their tracks so that they keep their names through extraction.
+# The ports that the core brings in run west on their m3 tracks to the cell's west edge, where the
+# core rises from them; the bootstrap nets are labelled on their tracks so that they keep their
+# names through extraction.
+set xpin [expr {$xrow - 1.5}]
 set labels {}
-foreach net {trk_b trk boot avdd avss} {
-    set x [expr {$net eq "avss" ? $xvss : $xcol($net)}]
-    stack_m2_m4 $x $ypin
-    rect m2 [expr {$x - 0.2}] [expr {$ypin - 0.3}] [expr {$x + 0.2}] [expr {$ypin + 0.3}]
-    lappend labels $net $x $ypin
+foreach net {trk_b avdd avss trk boot} spans [list $spans_a $spans_a $spans_a $spans_b $spans_b] {
+    lassign [dict get $spans $net] xa xb yy
+    hwire $yy $xpin $xa
+    lappend labels $net $xpin $yy m3
 }
-lappend labels vin $xwest $ybar_vin top [expr {$xeast - 0.2}] $ybar_top
-foreach {name x y} $labels { text $name $x $y m2 }
+lappend labels vin $xwest $ybar_vin m2 top [expr {$xeast - 0.2}] $ybar_top m2
+foreach {name x y layer} $labels { text $name $x $y $layer }
 foreach {net spans} [list gate $spans_a boost $spans_a charge $spans_a bottom $spans_a pgate $spans_b clamp $spans_b boot_b $spans_b] {
     lassign [dict get $spans $net] xa xb yy
     text $net $xa $yy m3
@@ -227,7 +225,7 @@ foreach {net spans} [list gate $spans_a boost $spans_a charge $spans_a bottom $s
 if {[clashes]} { puts stderr "m2 drops of different nets overlap"; exit 1 }
 select top cell
 puts "cell box (um): [lmap v [box values] {magic::i2u $v}]"
-foreach {name x y} $labels { puts "label $name m2 [format {%.3f %.3f} $x $y]" }
+foreach {name x y layer} $labels { puts "label $name $layer [format {%.3f %.3f} $x $y]" }
 file mkdir build/layout
 gds write build/layout/sample_switch.gds
 quit -noprompt
