@@ -3,6 +3,7 @@ Hokan-Monitor kickback: comparator on both DAC sides and sampling switches
 .include netlist/comparator.spice
 
 .include benches/bench_sources.spice
+.include benches/boot_low.spice
 
 * INPUT
 * +10 mV differential for the first hold and -10 mV for the second, so the latch decides both ways
@@ -23,8 +24,8 @@ rhigh high_s high 50
 
 * SAMPLING SWITCHES, DAC AND TIMING
 xtiming trk_in trk trk_b sh sh_b cn cn_b avdd 0 track_timing
-xswitchp vinp topp trk trk_b avdd 0 sample_switch
-xswitchn vinn topn trk trk_b avdd 0 sample_switch
+xswitchp vinp topp trk trk_b boot avdd 0 sample_switch
+xswitchn vinn topn trk trk_b boot avdd 0 sample_switch
 xdacp topp vrefp vrefn avdd 0 low low low low low low low high high high high high high high cdac
 xdacn topn vrefp vrefn avdd 0 low low low low low low low high high high high high high high cdac
 xwires topp topn trk trk_b sh sh_b cn cn_b 0 adc_wires

@@ -2,6 +2,7 @@ Hokan-Monitor offset: comparator offset at the converter input, by bisection on 
 .include netlist/wires.spice
 .include netlist/comparator.spice
 .include benches/bench_sources.spice
+.include benches/boot_low.spice
 
 * INPUT
 .param vd = 0
@@ -22,8 +23,8 @@ rhigh high_s high 50
 
 * SAMPLING SWITCHES, DAC AND TIMING
 xtiming trk_in trk trk_b sh sh_b cn cn_b avdd 0 track_timing
-xswitchp vinp topp trk trk_b avdd 0 sample_switch
-xswitchn vinn topn trk trk_b avdd 0 sample_switch
+xswitchp vinp topp trk trk_b boot avdd 0 sample_switch
+xswitchn vinn topn trk trk_b boot avdd 0 sample_switch
 xdacp topp vrefp vrefn avdd 0 low low low low low low low high high high high high high high cdac
 xdacn topn vrefp vrefn avdd 0 low low low low low low low high high high high high high high cdac
 xwires topp topn trk trk_b sh sh_b cn cn_b 0 adc_wires

@@ -2,6 +2,7 @@ Hokan-Monitor settling: residue at the latch input at the decision after the lar
 .include netlist/wires.spice
 .include netlist/comparator.spice
 .include benches/bench_sources.spice
+.include benches/boot_low.spice
 
 * TIMING
 * Tracking ends on the falling edge s. The first decision (high) moves group 6 at s + 20n, and the
@@ -39,8 +40,8 @@ rhigh high_s high 50
 
 * SAMPLING NETWORK AND DAC AS IN THE CONVERTER
 xtiming trk_in trk trk_b sh sh_b cn cn_b avdd 0 track_timing
-xswitchp vinp topp trk trk_b avdd 0 sample_switch
-xswitchn vinn topn trk trk_b avdd 0 sample_switch
+xswitchp vinp topp trk trk_b boot avdd 0 sample_switch
+xswitchn vinn topn trk trk_b boot avdd 0 sample_switch
 xdacp topp vrefp vrefn avdd 0 pr6 low low low low low pr0 high high high high high high high cdac
 xdacn topn vrefp vrefn avdd 0 low low low low low low low nn6 high high high high high nn0 cdac
 xwires topp topn trk trk_b sh sh_b cn cn_b 0 adc_wires

@@ -8,12 +8,14 @@ vtrk trk_src 0 dc {vdd*on}
 rtrk trk_src trk 50
 vtrk_b trk_b_src 0 dc {vdd*(1-on)}
 rtrk_b trk_b_src trk_b 50
+vboot boot_src 0 dc 0
+rboot boot_src boot 50
 vavdd avdd_src 0 dc {vdd}
 ravdd avdd_src avdd 1
 vavss avss 0 dc 0
 
 * SWITCH AND DAC LOAD
-xswitch vin top_sw trk trk_b avdd avss sample_switch
+xswitch vin top_sw trk trk_b boot avdd avss sample_switch
 vsense top_sw top dc 0
 xload1 top avss sky130_fd_pr__cap_mim_m3_1 W=19.44 L=19.44 MF=1
 xload2 top avss sky130_fd_pr__cap_mim_m3_1 W=19.44 L=19.44 MF=1

@@ -2,6 +2,7 @@ Hokan-Monitor track order: switch clocks at the sampling edge and at the start o
 .include netlist/wires.spice
 .include netlist/comparator.spice
 .include benches/bench_sources.spice
+.include benches/boot_low.spice
 
 * TRACK CONTROL
 vtrk trk_s 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
@@ -19,14 +20,15 @@ rinn vinn_s vinn 50
 
 * SWITCHES, DAC AND COMPARATOR AS IN THE CONVERTER
 xtiming trk_in trk trk_b sh sh_b cn cn_b avdd 0 track_timing
-xswitchp vinp topp trk trk_b avdd 0 sample_switch
-xswitchn vinn topn trk trk_b avdd 0 sample_switch
+xswitchp vinp topp trk trk_b boot avdd 0 sample_switch
+xswitchn vinn topn trk trk_b boot avdd 0 sample_switch
 xdacp topp vrefp vrefn avdd 0 low low low low low low low high high high high high high high cdac
 xdacn topn vrefp vrefn avdd 0 low low low low low low low high high high high high high high cdac
 xcomparator topp topn sh sh_b cn cn_b clk ibias outp outn avdd 0 comparator
 xwires topp topn trk trk_b sh sh_b cn cn_b 0 adc_wires
 
 .save v(trk_in) v(trk) v(trk_b) v(sh) v(sh_b) v(cn) v(cn_b) v(avdd)
++ v(xswitchp.gate) v(xswitchn.gate) v(xswitchp.pgate) v(xswitchn.pgate)
 .tran 2p 12n
 .control
 run
@@ -56,7 +58,13 @@ meas tran t_trkb_m when v(trk_b)=vm rise=1
 let trk_fall_ps = (t_trk_f10 - t_trk_f90)*1e12
 let trkb_rise_ps = (t_trkb_r90 - t_trkb_r10)*1e12
 let skew_ps = (t_trkb_m - t_trk_m)*1e12
-let step1 = max(t_trk_f10, t_trkb_r90)
+* The switch opens when MN's gate has fallen and MP's gate has risen, a stage behind trk and trk_b.
+meas tran t_gatep_f10 when v(xswitchp.gate)=vl fall=1
+meas tran t_gaten_f10 when v(xswitchn.gate)=vl fall=1
+meas tran t_pgatep_r90 when v(xswitchp.pgate)=vh rise=1
+meas tran t_pgaten_r90 when v(xswitchn.pgate)=vh rise=1
+let switch_off = max(max(t_gatep_f10, t_gaten_f10), max(t_pgatep_r90, t_pgaten_r90))
+let step1 = max(max(t_trk_f10, t_trkb_r90), switch_off)
 let gap_trk_sh_ps = (min(t_sh_f90, t_shb_r10) - step1)*1e12
 let step2 = max(t_sh_f10, t_shb_r90)
 let gap_sh_cn_ps = (min(t_cn_r10, t_cnb_f90) - step2)*1e12
@@ -80,7 +88,12 @@ meas tran t_trk_r10 when v(trk)=vl rise=1
 meas tran t_trkb_f90 when v(trk_b)=vh fall=1
 let cn_off = max(t_cn_f10, t_cnb_r90)
 let gap_cn_sh_ps = (min(t_sh_r10, t_shb_f90) - cn_off)*1e12
-let gap_cn_trk_ps = (min(t_trk_r10, t_trkb_f90) - cn_off)*1e12
+meas tran t_gatep_r10 when v(xswitchp.gate)=vl rise=1
+meas tran t_gaten_r10 when v(xswitchn.gate)=vl rise=1
+meas tran t_pgatep_f90 when v(xswitchp.pgate)=vh fall=1
+meas tran t_pgaten_f90 when v(xswitchn.pgate)=vh fall=1
+let switch_on = min(min(t_gatep_r10, t_gaten_r10), min(t_pgatep_f90, t_pgaten_f90))
+let gap_cn_trk_ps = (min(min(t_trk_r10, t_trkb_f90), switch_on) - cn_off)*1e12
 let cn_latency_ps = (cn_off - t_in_r)*1e12
 echo "cn_off_latency_ps = $&cn_latency_ps"
 echo "gap_cn_sh_ps = $&gap_cn_sh_ps"

@@ -49,11 +49,10 @@ DEVICES += [
     fet("MNB_clamp", "nfet_01v8", "clamp_x", "boot", "avss", "avss", 0.84, 0.15, 1),
     fet("MPA_clamp", "pfet_01v8", "clamp", "trk", "avdd", "avdd", 0.42, 1, 1),
     fet("MPB_clamp", "pfet_01v8", "clamp", "boot", "avdd", "avdd", 0.84, 0.15, 1),
-    fet("MNA_pgate", "nfet_01v8", "pgate", "trk", "pgate_x", "avss", 0.84, 0.15, 1,
-        "pgate = NAND(trk, boot_b): MP on only while tracking in TG mode"),
-    fet("MNB_pgate", "nfet_01v8", "pgate_x", "boot_b", "avss", "avss", 0.84, 0.15, 1),
-    fet("MPA_pgate", "pfet_01v8", "pgate", "trk", "avdd", "avdd", 0.84, 0.15, 1),
-    fet("MPB_pgate", "pfet_01v8", "pgate", "boot_b", "avdd", "avdd", 0.84, 0.15, 1),
+    fet("MTN_pgate", "nfet_01v8", "pgate", "boot_b", "trk_b", "avss", 0.84, 0.15, 1,
+        "MTN and MTP pass trk_b to MP's gate in TG mode, so MP still opens a stage ahead of trk"),
+    fet("MTP_pgate", "pfet_01v8", "pgate", "boot", "trk_b", "avdd", 0.84, 0.15, 1),
+    fet("MPU_pgate", "pfet_01v8", "pgate", "boot_b", "avdd", "avdd", 0.42, 0.15, 1, "holds MP off in boot mode"),
 ]
 
 if __name__ == "__main__":

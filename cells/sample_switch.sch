@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1020 430 0 1 {name=l_mpb_clamp_D sig_type=std_logic lab=
 C {devices/lab_pin.sym} 980 400 0 0 {name=l_mpb_clamp_G sig_type=std_logic lab=boot}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l_mpb_clamp_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l_mpb_clamp_B sig_type=std_logic lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNA_pgate
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MTN_pgate
 L=0.15
 W=0.84
 nf=1
@@ -241,24 +241,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 1 {name=l_mna_pgate_D sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l_mna_pgate_G sig_type=std_logic lab=trk}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l_mna_pgate_S sig_type=std_logic lab=pgate_x}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l_mna_pgate_B sig_type=std_logic lab=avss}
-T {pgate = NAND(trk, boot_b): MP on only while tracking in TG mode} -20 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNB_pgate
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l_mnb_pgate_D sig_type=std_logic lab=pgate_x}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l_mnb_pgate_G sig_type=std_logic lab=boot_b}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l_mnb_pgate_S sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l_mnb_pgate_B sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPA_pgate
+C {devices/lab_pin.sym} 20 570 0 1 {name=l_mtn_pgate_D sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l_mtn_pgate_G sig_type=std_logic lab=boot_b}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l_mtn_pgate_S sig_type=std_logic lab=trk_b}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l_mtn_pgate_B sig_type=std_logic lab=avss}
+T {MTN and MTP pass trk_b to MP's gate in TG mode, so MP still opens a stage ahead of trk} -20 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MTP_pgate
 L=0.15
 W=0.84
 nf=1
@@ -266,19 +254,20 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 630 0 1 {name=l_mpa_pgate_D sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l_mpa_pgate_G sig_type=std_logic lab=trk}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l_mpa_pgate_S sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l_mpa_pgate_B sig_type=std_logic lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPB_pgate
+C {devices/lab_pin.sym} 220 630 0 1 {name=l_mtp_pgate_D sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l_mtp_pgate_G sig_type=std_logic lab=boot}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l_mtp_pgate_S sig_type=std_logic lab=trk_b}
+C {devices/lab_pin.sym} 220 600 0 1 {name=l_mtp_pgate_B sig_type=std_logic lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPU_pgate
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 630 0 1 {name=l_mpb_pgate_D sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l_mpb_pgate_G sig_type=std_logic lab=boot_b}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l_mpb_pgate_S sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l_mpb_pgate_B sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l_mpu_pgate_D sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l_mpu_pgate_G sig_type=std_logic lab=boot_b}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l_mpu_pgate_S sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l_mpu_pgate_B sig_type=std_logic lab=avdd}
+T {holds MP off in boot mode} 380 650 0 0 0.2 0.2 {}

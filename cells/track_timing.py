@@ -29,7 +29,7 @@ inv("in1", "trk_in", "trk_in_b", 1.5, 3, note="input buffer for the connect gate
 nand("trk_b", "trk_in", "cn_s1", "trk_b", 4, 10, 1,
      note="straight from trk_in, a stage ahead of trk, so the PMOS opens first. Tracks only once cn is low",
      pnote="10 um: trk_b and the start of the trk fall follow trk_in closely")
-inv("trk", "trk_b", "trk", 2.35, 8, note="weak pull-down: a 270 ps fall leaves less channel charge on the plate")
+inv("trk", "trk_b", "trk", 1.0, 8, note="weak pull-down: the slow trk fall delays the short behind the switch gates, which follow trk_b")
 
 # SHORT
 # The trk to sh gap is four short stages after the trk sense rather than one slow stage, because a

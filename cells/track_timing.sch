@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_mpb_trk_b_S sig_type=std_logic lab=
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l_mpb_trk_b_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN_trk
 L=0.15
-W=2.35
+W=1.0
 nf=1
 mult=1
 model=nfet_01v8
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_mn_trk_D sig_type=std_logic lab=trk
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l_mn_trk_G sig_type=std_logic lab=trk_b}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l_mn_trk_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l_mn_trk_B sig_type=std_logic lab=avss}
-T {weak pull-down: a 270 ps fall leaves less channel charge on the plate} 1180 50 0 0 0.2 0.2 {}
+T {weak pull-down: the slow trk fall delays the short behind the switch gates, which follow trk_b} 1180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP_trk
 L=0.15
 W=8

@@ -186,39 +186,41 @@ foreach net {sh_b sh cn cn_b} {
     incr level
 }
 
-# A switch pin leaves on met2 towards the timing to its own column, and rises there on met4 to a
-# met3 line at height y. Returns the columns of both switches.
-proc rise {net column y} {
+# A switch port leaves on met3 at the switch's north edge and rises there on met4 to a met3 line at
+# height y. Returns the columns of both switches.
+proc rise {net y} {
     global switch_p switch_n
     set xs {}
-    foreach switch [list $switch_p $switch_n] dir {1 -1} {
+    foreach switch [list $switch_p $switch_n] {
         lassign [pin $switch $net] sx sy
-        set xcol [expr {$sx + $dir * $column}]
-        hwire $sy $sx $xcol m2
-        stack $xcol $sy m2 m4
-        vrun m4 $xcol $sy $y
-        stack $xcol $y m3 m4
-        lappend xs $xcol
+        stack $sx $sy m3 m4
+        vrun m4 $sx $sy $y
+        stack $sx $y m3 m4
+        lappend xs $sx
     }
     return $xs
 }
 
-# TRACK SIGNALS
-# trk and trk_b run on met3 over the switches from side to side, and drop on met4 to the timing.
+# TRACK SIGNALS AND MODE
+# trk, trk_b and boot run on met3 over the switches from side to side; trk and trk_b drop on met4
+# to the timing, and boot rises to its pin beside trk_in.
 set trk_level [expr {[lindex [dict get $switch_p box] 3] + 1.0}]
 set ytrk(trk) $trk_level
 set ytrk(trk_b) [expr {$trk_level + 0.9}]
+set ytrk(boot) [expr {$trk_level + 1.8}]
 foreach net {trk trk_b} {
     lassign [pin $timing $net] ax ay
     vrun m4 $ax $ay $ytrk($net)
     stack $ax $ytrk($net) m3 m4
-    set xs [list $ax {*}[rise $net [expr {$net eq "trk" ? 2.0 : 1.2}] $ytrk($net)]]
+    set xs [list $ax {*}[rise $net $ytrk($net)]]
     hwire $ytrk($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] m3
 }
+set boot_columns [rise boot $ytrk(boot)]
+hwire $ytrk(boot) [tcl::mathfunc::min {*}$boot_columns] [tcl::mathfunc::max {*}$boot_columns] m3
 
 # SUPPLY RING
 # avss and avdd on met3 north and south, met4 down both sides; vrefp and vrefn on the south side only.
-set ynorth(avss) [expr {$ytrk(trk_b) + 1.4}]
+set ynorth(avss) [expr {$ytrk(boot) + 1.4}]
 set ynorth(avdd) [expr {$ynorth(avss) + 1.0}]
 set ysouth [expr {min([lindex [dict get $comparator box] 1], $py1) - 2.0}]
 set order {avss avdd vrefp vrefn}
@@ -267,7 +269,7 @@ foreach net {avss avdd} {
     stack $xo $ry m3 m4
     vrun m4 $xo $ry $ynorth($net)
     stack $xo $ynorth($net) m3 m4
-    rise $net [expr {$net eq "avss" ? 2.8 : 3.6}] $ynorth($net)
+    rise $net $ynorth($net)
 }
 
 # BIAS, CLOCK, OUTPUT AND INPUTS
@@ -290,6 +292,11 @@ hwire $iy $ix $xin m3
 stack $xin $iy m3 m4
 vrun m4 $xin $iy [expr {$ynorth(avdd) + 1.5}]
 text trk_in $xin [expr {$ynorth(avdd) + 1.5}] m4
+
+set xboot [expr {$xin + 1.0}]
+stack $xboot $ytrk(boot) m3 m4
+vrun m4 $xboot $ytrk(boot) [expr {$ynorth(avdd) + 1.5}]
+text boot $xboot [expr {$ynorth(avdd) + 1.5}] m4
 
 foreach switch [list $switch_p $switch_n] net {vinp vinn} {
     lassign [pin $switch vin] vx vy

@@ -100,8 +100,8 @@ set logic_columns [list \
     [list [list $pfet 0.84 0.15 boot_b boot avdd 0] [list $nfet 0.42 0.15 boot_b boot avss 0]] \
     [list [list $pfet 0.42 1 clamp trk avdd 0] [list $nfet 0.84 0.15 clamp trk clamp_x 0]] \
     [list [list $pfet 0.84 0.15 clamp boot avdd 0] [list $nfet 0.84 0.15 clamp_x boot avss 0]] \
-    [list [list $pfet 0.84 0.15 pgate trk avdd 0] [list $nfet 0.84 0.15 pgate trk pgate_x 0]] \
-    [list [list $pfet 0.84 0.15 pgate boot_b avdd 0] [list $nfet 0.84 0.15 pgate_x boot_b avss 1]] \
+    [list [list $pfet 0.84 0.15 pgate boot trk_b 0] [list $nfet 0.84 0.15 pgate boot_b trk_b 0]] \
+    [list [list $pfet 0.42 0.15 pgate boot_b avdd 0] {}] \
     [list {} [list $nfet 1 0.15 bottom clamp avss 0]]]
 
 # Row geometry: gate edges on one line per row, tracks 0.8 um apart between the rows, the body
@@ -136,7 +136,7 @@ tracks [list boost $ybody_a avdd $yavdd_a avss $yvss_a]
 set spans_a $spans
 set pins {}
 
-set logic_nets {trk boot boot_b clamp {clamp_x pgate_x} pgate bottom}
+set logic_nets {trk boot boot_b clamp {clamp_x trk_b} pgate bottom}
 lassign [rowpair $xrow [expr {$yvss_a - 1.0}] 1.4 $logic_columns $logic_nets] yavdd_b tracks_b yvss_b xend_b
 tracks $tracks_b
 tracks [list avdd $yavdd_b avss $yvss_b]
@@ -168,7 +168,7 @@ proc stack_m2_m4 {x y} { via2 $x $y; centred $x $y 0.5 0.5; paint m3; via3 $x $y
 set xcol(bottom) [expr {$cb_west + 0.24}]
 set xcol(boost) [expr {$cb_west + 3.0}]
 set xcol(vin) [expr {$xcol(boost) + 1.0}]
-foreach net {clamp boot_b avdd} index {0 1 2} { set xcol($net) [expr {$xcol(vin) + 1.0 + $index * 1.0}] }
+foreach net {clamp boot_b avdd trk_b} index {0 1 2 3} { set xcol($net) [expr {$xcol(vin) + 1.0 + $index * 1.0}] }
 
 # capacitor plates: the top plate's m4 sheet from the south, the lower plate's strip from below
 set ya [land $spans_a boost $xcol(boost)]
@@ -185,7 +185,7 @@ set xwest [expr {$xrow - 1.5}]
 rect m2 $xwest [expr {$ybar_vin - 0.15}] $xl [expr {$ybar_vin + 0.15}]
 
 # rows to each other and to the pins
-foreach net {clamp boot_b} {
+foreach net {clamp boot_b trk_b} {
     column $xcol($net) [land $spans_a $net $xcol($net)] [land $spans_b $net $xcol($net)]
 }
 column $xcol(avdd) [land $spans_a avdd $xcol(avdd)] [land $spans_b avdd $xcol(avdd)]

@@ -37,7 +37,7 @@ set timing_columns [list \
     [inverter sh_d2 sh_d3 0.6 0.7] \
     [inverter sh_d1 sh_d2 0.5 0.42 0.18] \
     [list [list $pfet 1.1 0.15 sh_d1 trk_in avdd 0] [list $nfet 6 0.15 sh_d1 trk avss 0]] \
-    [inverter trk_b trk 2.35 8] \
+    [inverter trk_b trk 1.0 8] \
     [list [list $pfet 1 0.15 trk_b cn_s1 avdd 0] [list $nfet 4 0.15 trk_b_x cn_s1 avss 1]] \
     [list [list $pfet 10 0.15 trk_b trk_in avdd 0] [list $nfet 4 0.15 trk_b trk_in trk_b_x 0]]]
 

@@ -21,6 +21,10 @@ PLATE_LSB_RANGE = (2e-3, 6e-3)  # V a LSB at the plates, a bound for a sane reco
 # `signoff sim signoff/hokan.toml residue --corner tt`
 GAIN_TT = 1.000128
 
+# Gain at tt in boot mode with the same Vr, which both modes share:
+# `signoff sim signoff/hokan.toml residue_boot --corner tt`
+GAIN_BOOT_TT = 0.99214
+
 
 def plate_difference(columns, t):
     times = columns["time"]
@@ -77,7 +81,7 @@ def figure(value, digits):
     return f"{round(value, digits) + 0.0:.{digits}f}"
 
 
-def main():
+def main(reference=GAIN_TT):
     columns = read_columns(run_folder() / RECORD, COLUMNS)
     residue = residues(columns)
     print(f"plate_lsb_mv = {figure(plate_lsb(columns) * 1e3, 5)}")
@@ -85,11 +89,13 @@ def main():
         print(f"residue_{code}_lsb = {figure(residue[code], 4)}")
         print(f"transition_{code}_lsb = {figure(value, 4)}")
     print(f"gain = {figure(gain(residue), 6)}")
-    print(f"full_scale_pct = {figure(full_scale_pct(residue), 4)}")
+    print(f"full_scale_pct = {figure(full_scale_pct(residue, reference), 4)}")
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["--boot"]):
+        sys.exit(f"residue: unknown arguments {sys.argv[1:]}")
     try:
-        main()
+        main(GAIN_BOOT_TT if sys.argv[1:] == ["--boot"] else GAIN_TT)
     except (RecordError, ValueError) as error:
         sys.exit(f"residue: {error}")

@@ -1,0 +1,4 @@
+Hokan-Monitor residue, boot mode: sampling network and DAC at the transitions 5|6, 127|128 and 249|250
+.include benches/boot_high.spice
+.include benches/residue_frames.spice
+.end
