@@ -20,14 +20,14 @@ DEVICES = [
 # BOOTSTRAP
 # Every device that can see the boosted gate is thick oxide (5 V rating), its n-well on boost.
 DEVICES += [
-    cap("CB", "cap_mim_m3_1", "boost", "bottom", 20, 20,
-        "0.81 pF against about 95 fF on gate and boost, so Vgs is near 0.9 avdd. capm on boost, the plate with less stray"),
+    cap("CB", "cap_mim_m3_1", "boost", "bottom", 23, 23,
+        "1.07 pF against about 120 fF on gate and boost as drawn, so Vgs is near 0.9 avdd. capm on boost, the plate with less stray"),
     fet("MC", "pfet_g5v0d10v5", "boost", "charge", "avdd", "boost", 2, 0.5, 1,
         "charges CB while holding: an empty CB reaches 99% of avdd in well under the 160 ns hold at ss_cold"),
     fet("MG", "pfet_g5v0d10v5", "gate", "trk_b", "boost", "boost", 4, 0.5, 1,
         "puts boost on MN's gate while tracking. Sized for the gate's rise, a few ns of the 40 ns track"),
-    fet("MCP", "pfet_g5v0d10v5", "charge", "boot_b", "gate", "boost", 1, 0.5, 1,
-        "copies the boosted gate onto charge in boot mode, which turns MC off and MBI on"),
+    fet("MCP", "pfet_g5v0d10v5", "charge", "boot_b", "gate", "boost", 0.42, 0.5, 1,
+        "copies the boosted gate onto charge in boot mode, which turns MC off and MBI on. Minimum width, to keep its kick on boot_b small"),
     fet("MGDA", "nfet_g5v0d10v5", "gate", "trk_b", "avss", "avss", 4, 0.5, 1,
         "MGDA and MGDB open MN: 8 um in all, so its gate falls about as fast as the old trk did and the injection stays near the old"),
     fet("MGDB", "nfet_g5v0d10v5", "gate", "trk_b", "avss", "avss", 4, 0.5, 1),
@@ -43,16 +43,19 @@ DEVICES += [
 
 # MODE LOGIC
 DEVICES += [
-    fet("MIN_boot", "nfet_01v8", "boot_b", "boot", "avss", "avss", 0.42, 0.15, 1, "boot_b for MCP and the MP gate"),
+    fet("MIN_boot", "nfet_01v8", "boot_b", "boot", "avss", "avss", 0.84, 0.15, 1,
+        "boot_b for MCP and the MP gate. MCP's overlap kicks boot_b as charge swings 3 V"),
     fet("MIP_boot", "pfet_01v8", "boot_b", "boot", "avdd", "avdd", 0.84, 0.15, 1),
-    fet("MNA_clamp", "nfet_01v8", "clamp", "trk", "clamp_x", "avss", 0.84, 0.15, 1, "clamp = NAND(trk, boot)"),
-    fet("MNB_clamp", "nfet_01v8", "clamp_x", "boot", "avss", "avss", 0.84, 0.15, 1),
-    fet("MPA_clamp", "pfet_01v8", "clamp", "trk", "avdd", "avdd", 0.42, 1, 1),
+    fet("MNA_clamp", "nfet_01v8", "clamp", "trk", "clamp_x", "avss", 1.5, 0.15, 1,
+        "clamp = NAND(trk, boot). A stiff pull-down, so the fall of charge through MCD does not drag clamp below avss"),
+    fet("MNB_clamp", "nfet_01v8", "clamp_x", "boot", "avss", "avss", 1.5, 0.15, 1),
+    fet("MPA_clamp", "pfet_01v8", "clamp", "trk", "avdd", "avdd", 0.84, 0.15, 1),
     fet("MPB_clamp", "pfet_01v8", "clamp", "boot", "avdd", "avdd", 0.84, 0.15, 1),
     fet("MTN_pgate", "nfet_01v8", "pgate", "boot_b", "trk_b", "avss", 0.84, 0.15, 1,
         "MTN and MTP pass trk_b to MP's gate in TG mode, so MP still opens a stage ahead of trk"),
     fet("MTP_pgate", "pfet_01v8", "pgate", "boot", "trk_b", "avdd", 0.84, 0.15, 1),
-    fet("MPU_pgate", "pfet_01v8", "pgate", "boot_b", "avdd", "avdd", 0.42, 0.15, 1, "holds MP off in boot mode"),
+    fet("MPU_pgate", "pfet_01v8", "pgate", "boot_b", "avdd", "avdd", 0.84, 0.15, 1,
+        "holds MP off in boot mode, against trk_b's edges through the open pass gate's overlap"),
 ]
 
 if __name__ == "__main__":

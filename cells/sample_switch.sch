@@ -39,10 +39,10 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l_mp_G sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l_mp_S sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l_mp_B sig_type=std_logic lab=avdd}
 T {kept small: per unit of conductance at 1.2 V it moves full scale four times as much as the NMOS. 1 um is a kit bin} 180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CB model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l_cb_c0 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l_cb_c1 sig_type=std_logic lab=bottom}
-T {0.81 pF against about 95 fF on gate and boost, so Vgs is near 0.9 avdd. capm on boost, the plate with less stray} 380 50 0 0 0.2 0.2 {}
+T {1.07 pF against about 120 fF on gate and boost as drawn, so Vgs is near 0.9 avdd. capm on boost, the plate with less stray} 380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MC
 L=0.5
 W=2
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l_mg_B sig_type=std_logic lab=boost}
 T {puts boost on MN's gate while tracking. Sized for the gate's rise, a few ns of the 40 ns track} 780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=MCP
 L=0.5
-W=1
+W=0.42
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1020 30 0 1 {name=l_mcp_D sig_type=std_logic lab=charge}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l_mcp_G sig_type=std_logic lab=boot_b}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_mcp_S sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l_mcp_B sig_type=std_logic lab=boost}
-T {copies the boosted gate onto charge in boot mode, which turns MC off and MBI on} 980 50 0 0 0.2 0.2 {}
+T {copies the boosted gate onto charge in boot mode, which turns MC off and MBI on. Minimum width, to keep its kick on boot_b small} 980 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MGDA
 L=0.5
 W=4
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 1020 200 0 1 {name=l_mbd_B sig_type=std_logic lab=avss}
 T {1.8 V device: bottom never leaves 0 to vin. Empties the lower plate while holding and in TG mode} 980 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIN_boot
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l_min_boot_D sig_type=std_logic lab=boo
 C {devices/lab_pin.sym} -20 400 0 0 {name=l_min_boot_G sig_type=std_logic lab=boot}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l_min_boot_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l_min_boot_B sig_type=std_logic lab=avss}
-T {boot_b for MCP and the MP gate} -20 450 0 0 0.2 0.2 {}
+T {boot_b for MCP and the MP gate. MCP's overlap kicks boot_b as charge swings 3 V} -20 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MIP_boot
 L=0.15
 W=0.84
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l_mip_boot_S sig_type=std_logic lab=av
 C {devices/lab_pin.sym} 220 400 0 1 {name=l_mip_boot_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNA_clamp
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -196,10 +196,10 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l_mna_clamp_D sig_type=std_logic lab=c
 C {devices/lab_pin.sym} 380 400 0 0 {name=l_mna_clamp_G sig_type=std_logic lab=trk}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l_mna_clamp_S sig_type=std_logic lab=clamp_x}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l_mna_clamp_B sig_type=std_logic lab=avss}
-T {clamp = NAND(trk, boot)} 380 450 0 0 0.2 0.2 {}
+T {clamp = NAND(trk, boot). A stiff pull-down, so the fall of charge through MCD does not drag clamp below avss} 380 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNB_clamp
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -210,8 +210,8 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l_mnb_clamp_G sig_type=std_logic lab=b
 C {devices/lab_pin.sym} 620 430 0 1 {name=l_mnb_clamp_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l_mnb_clamp_B sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPA_clamp
-L=1
-W=0.42
+L=0.15
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l_mtp_pgate_S sig_type=std_logic lab=t
 C {devices/lab_pin.sym} 220 600 0 1 {name=l_mtp_pgate_B sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPU_pgate
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8
@@ -270,4 +270,4 @@ C {devices/lab_pin.sym} 420 630 0 1 {name=l_mpu_pgate_D sig_type=std_logic lab=p
 C {devices/lab_pin.sym} 380 600 0 0 {name=l_mpu_pgate_G sig_type=std_logic lab=boot_b}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l_mpu_pgate_S sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l_mpu_pgate_B sig_type=std_logic lab=avdd}
-T {holds MP off in boot mode} 380 650 0 0 0.2 0.2 {}
+T {holds MP off in boot mode, against trk_b's edges through the open pass gate's overlap} 380 650 0 0 0.2 0.2 {}

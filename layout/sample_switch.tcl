@@ -2,7 +2,7 @@
 set mn_w 50;  set mn_l 0.5;  set mn_nf 5     ;# native MN, 10 um fingers
 set mp_w 1;   set mp_l 0.35                  ;# MP
 set gap_well 1.0                             ;# MP's nwell to MN's ring
-set cb_side 20                               ;# bootstrap MIM, 0.81 pF
+set cb_side 23                               ;# bootstrap MIM, 1.07 pF
 
 # SETUP
 drc off
@@ -92,20 +92,20 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set thick_columns [list \
     [list [list $thick_p 2 0.5 boost charge avdd 0 boost] [list $thick_n 1 0.5 charge clamp avss 0]] \
-    [list [list $thick_p 1 0.5 charge boot_b gate 0 boost] [list $thick_n 2 0.5 charge trk_b avss 0]] \
+    [list [list $thick_p 0.42 0.5 charge boot_b gate 0 boost] [list $thick_n 2 0.5 charge trk_b avss 0]] \
     [list [list $thick_p 4 0.5 gate trk_b boost 0 boost] [list $thick_n 4 0.5 gate trk_b avss 0]] \
     [list {} [list $thick_n 4 0.5 gate trk_b avss 0]] \
     [list {} [list $thick_n 4 0.5 bottom charge vin 0]]]
 set logic_columns [list \
-    [list [list $pfet 0.84 0.15 boot_b boot avdd 0] [list $nfet 0.42 0.15 boot_b boot avss 0]] \
-    [list [list $pfet 0.42 1 clamp trk avdd 0] [list $nfet 0.84 0.15 clamp trk clamp_x 0]] \
-    [list [list $pfet 0.84 0.15 clamp boot avdd 0] [list $nfet 0.84 0.15 clamp_x boot avss 0]] \
+    [list [list $pfet 0.84 0.15 boot_b boot avdd 0] [list $nfet 0.84 0.15 boot_b boot avss 0]] \
+    [list [list $pfet 0.84 0.15 clamp trk avdd 0] [list $nfet 1.5 0.15 clamp trk clamp_x 0]] \
+    [list [list $pfet 0.84 0.15 clamp boot avdd 0] [list $nfet 1.5 0.15 clamp_x boot avss 0]] \
     [list [list $pfet 0.84 0.15 pgate boot trk_b 0] [list $nfet 0.84 0.15 pgate boot_b trk_b 0]] \
-    [list [list $pfet 0.42 0.15 pgate boot_b avdd 0] {}] \
+    [list [list $pfet 0.84 0.15 pgate boot_b avdd 0] {}] \
     [list {} [list $nfet 1 0.15 bottom clamp avss 0]]]
 
 # Row geometry: gate edges on one line per row, tracks 0.8 um apart between the rows, the body
-# track above the pfets and avss below the nfets. Nets grouped in braces share a height.
+# track above the pfets and avss below the nfets.
 set xrow [expr {$nx2 - [width 2.0 $thick_columns] + 2.0}]
 proc rowpair {x ytop gap list names} {
     global verticals
@@ -121,9 +121,7 @@ proc rowpair {x ytop gap list names} {
         set x [columns $x [expr {$yedge_p + [tallest $one 0]}] [expr {$yedge_n - [tallest $one 1]}] $gap $one]
     }
     set ytracks {}
-    foreach group $names height [lsort -integer [lmap g $names {lsearch $names $g}]] {
-        foreach net $group { lappend ytracks $net [expr {$yt0 - 0.8 * $height}] }
-    }
+    foreach net $names { lappend ytracks $net [expr {$yt0 - 0.8 * [lsearch $names $net]}] }
     return [list $ybody $ytracks $yvss $x]
 }
 
@@ -136,7 +134,7 @@ tracks [list boost $ybody_a avdd $yavdd_a avss $yvss_a]
 set spans_a $spans
 set pins {}
 
-set logic_nets {trk boot boot_b clamp {clamp_x trk_b} pgate bottom}
+set logic_nets {trk boot boot_b clamp clamp_x trk_b pgate bottom}
 lassign [rowpair $xrow [expr {$yvss_a - 1.0}] 1.4 $logic_columns $logic_nets] yavdd_b tracks_b yvss_b xend_b
 tracks $tracks_b
 tracks [list avdd $yavdd_b avss $yvss_b]
@@ -181,7 +179,7 @@ column $xcol(bottom) $yb [expr {$cb_south + 1.0}]
 set ya [land $spans_a vin $xcol(vin)]
 column $xcol(vin) $ya $ybar_vin
 stack_m2_m4 $xcol(vin) $ybar_vin
-set xwest [expr {$xrow - 1.5}]
+set xwest [expr {min($xrow, $cb_west) - 1.2}]
 rect m2 $xwest [expr {$ybar_vin - 0.15}] $xl [expr {$ybar_vin + 0.15}]
 
 # rows to each other and to the pins
@@ -196,7 +194,6 @@ foreach net {gate avss pgate} x [list $xn $xvss $xp] {
     set spans [expr {$net eq "pgate" ? $spans_b : $spans_a}]
     column $x $ysouth [land $spans $net $x]
 }
-column $xvss [land $spans_a avss $xvss] [land $spans_b avss $xvss]
 lassign [dict get $spans_a avdd] xa xb yavdd_a
 vwire $xvdd $yavdd_a $ysouth
 via2 $xvdd $yavdd_a
@@ -206,13 +203,22 @@ hwire $yavdd_a $xb $xvdd
 # The ports that the core brings in run west on their m3 tracks to the cell's west edge, where the
 # core rises from them; the bootstrap nets are labelled on their tracks so that they keep their
 # names through extraction.
-set xpin [expr {$xrow - 1.5}]
+set xpin $xwest
 set labels {}
 foreach net {trk_b avdd avss trk boot} spans [list $spans_a $spans_a $spans_a $spans_b $spans_b] {
     lassign [dict get $spans $net] xa xb yy
     hwire $yy $xpin $xa
     lappend labels $net $xpin $yy m3
 }
+
+# The logic row's avss joins the pin on m2 at the west edge. m4 stays off the cell's south end,
+# where the core's trk_in and boot runs pass the n-side switch.
+lassign [dict get $spans_b avss] xa xb yvss_b
+hwire $yvss_b $xpin $xa
+set xjoin [expr {$xpin + 0.4}]
+vwire $xjoin $yvss_b $yvss_a
+via2 $xjoin $yvss_b
+via2 $xjoin $yvss_a
 lappend labels vin $xwest $ybar_vin m2 top [expr {$xeast - 0.2}] $ybar_top m2
 foreach {name x y layer} $labels { text $name $x $y $layer }
 foreach {net spans} [list gate $spans_a boost $spans_a charge $spans_a bottom $spans_a pgate $spans_b clamp $spans_b boot_b $spans_b] {
