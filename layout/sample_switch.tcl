@@ -91,8 +91,8 @@ set thick_p sky130_fd_pr__pfet_g5v0d10v5
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set thick_columns [list \
-    [list [list $thick_p 2 0.5 boost charge avdd 0 boost] [list $thick_n 1 0.5 charge clamp avss 0]] \
-    [list [list $thick_p 0.42 0.5 charge boot_b gate 0 boost] [list $thick_n 2 0.5 charge trk_b avss 0]] \
+    [list [list $thick_p 2 0.5 boost charge avdd 0 boost] [list $thick_n 2 0.5 charge trk_b avss 0]] \
+    [list [list $thick_p 0.42 0.5 charge boot_b gate 0 boost] [list $thick_n 1 0.5 charge clamp avss 0]] \
     [list [list $thick_p 4 0.5 gate trk_b boost 0 boost] [list $thick_n 4 0.5 gate trk_b avss 0]] \
     [list {} [list $thick_n 4 0.5 gate trk_b avss 0]] \
     [list {} [list $thick_n 4 0.5 bottom charge vin 0]]]
@@ -125,7 +125,8 @@ proc rowpair {x ytop gap list names} {
     return [list $ybody $ytracks $yvss $x]
 }
 
-set thick_nets {gate boot_b trk_b charge clamp bottom vin}
+# The nets that reach 1.8 V devices (boot_b, clamp, trk_b) keep vin between them and the boosted ones.
+set thick_nets {charge gate bottom vin boot_b clamp trk_b}
 lassign [rowpair $xrow [expr {$ysouth - 1.2}] 2.0 $thick_columns $thick_nets] ybody_a tracks_a yvss_a xend_a
 set yavdd_a [expr {$ybody_a + 0.8}]
 tracks $tracks_a
@@ -134,7 +135,7 @@ tracks [list boost $ybody_a avdd $yavdd_a avss $yvss_a]
 set spans_a $spans
 set pins {}
 
-set logic_nets {trk boot boot_b clamp clamp_x trk_b pgate bottom}
+set logic_nets {bottom trk boot boot_b pgate clamp clamp_x trk_b}
 lassign [rowpair $xrow [expr {$yvss_a - 1.0}] 1.4 $logic_columns $logic_nets] yavdd_b tracks_b yvss_b xend_b
 tracks $tracks_b
 tracks [list avdd $yavdd_b avss $yvss_b]
