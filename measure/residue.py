@@ -23,7 +23,7 @@ GAIN_TT = 1.000128
 
 # Gain at tt in boot mode with the same Vr, which both modes share:
 # `signoff sim signoff/hokan.toml residue_boot --corner tt`
-GAIN_BOOT_TT = 0.99214
+GAIN_BOOT_TT = 0.99176
 
 
 def plate_difference(columns, t):

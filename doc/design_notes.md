@@ -699,3 +699,86 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
 - Seen: the first sampling switch wiring put 11 fF on its top-plate node, 6.8 fF of it to vin. Cause:
   3 um met2 buses across the middle of the fingers. Fix: the fingers are fed from opposite ends by
   0.8 um bars, 9.2 fF in all, of which about 7.7 fF is the generator's own strip geometry.
+
+## Bootstrapped sampling switch
+
+We added the bootstrapped mode to the sampling switch as the starting topology suggested: a
+1.07 pF MIM (CB, 23 x 23 um) is charged to avdd through MC while the converter holds, and while it
+tracks MG puts its upper plate on MN's gate and MBI puts its lower plate on the input. Every device on
+a boosted net is a thick-oxide g5v0d10v5 device with L = 0.5 um, and the pfets on boost have their
+wells on boost. With boot low, clamp holds charge and the lower plate at avss, CB stays at avdd and MN's
+gate swings 0 to avdd with trk_b, so the cell is the old transmission gate. The top plate still carries
+only MN and MP (switch_cap_ff 30.7 fF at tt, as before). The bootstrap sits south of MN in two rows
+(thick devices, then the 1.8 V mode logic) and CB north of MN beyond the vin bar. Its ports now leave on
+m3 at the cell's west edge, which faces north in the core. The drawn gate reaches vin + 0.87 avdd
+(gate_over_vin_min 1.567 V at tt from `switch_boot`), where the schematic read 0.91 avdd, because
+the drawn gate and boost nets add about 30 fF.
+
+- Seen: the first schematic cut read a boot-mode gain 1.4% below the transmission gate's at tt (hand
+  run of `benches/residue_boot.sp` on the schematic switch). vinp dipped 17 mV at the sampling edge.
+- Cause: MN's pull-down was driven by an inverter of trk, on the same edge as clamp, so MBD cleared
+  the lower plate through MBI from the input while MN still conducted. At high inputs MG cannot turn
+  off with trk_b at avdd, because boost sits more than |Vtp| above it, so the pull-down also drained
+  CB, and with MBI on that charge came from vin as well.
+- Fix: MGDA and MGDB (8 um together) take trk_b, the earliest edge. MCE (2 um, gate trk_b) pulls charge
+  down at once, so MBI opens ahead of MN and CB's discharge comes from its floating lower plate. The
+  difference fell to 0.8%.
+- Still open: boot mode's gain at tt is 0.99176 against 0.99991 for the transmission gate
+  (`residue_boot` and `residue` at tt, drawn leaves), so with the shared Vr boot mode's full scale is
+  0.82% larger. The transmission gate's channel charge falls with the input and offsets the overlap
+  charge that MN's gate couples into the plate as it falls the rest of the way after cut-off, which
+  grows with the input. In boot mode the channel charge is nearly constant and only the overlap term
+  is left. The DC inputs still hold within 1 LSB, the ends reading one code inward.
+
+- Seen: with the switch's own gate nets measured, `track_order` read 120.5 ps at tt against 150 ps.
+- Cause: MP's gate came from NAND(trk, boot_b), a stage behind trk, and trk had lost both MN gates
+  as its load and fell in 118 ps, so the short's sense fired early. The bench had only watched trk and
+  trk_b.
+- Fix: in TG mode MTN and MTP pass trk_b to MP's gate, and MPU holds it high in boot mode, so MP
+  opens a stage ahead of trk as before. The trk pull-down in `track_timing` is 1.0 um (219 ps fall),
+  which puts the short behind MN's gate again. The bench now takes the end of tracking from MN's gate
+  and MP's gate on both switches: 226.5 ps at tt, 166.4 ps at ff_cold, and an end-of-tracking
+  sequence of 1446.6 ps at ss_cold.
+
+- Seen: m2 drops of trk_b and boot_b, and of pgate and pgate_x, clashed in the first drawn rows.
+  Fix: a column's pfet gate track lies above its nfet gate track, and one nfet is flipped.
+- Seen: the switch's ports, first drawn at its south end, needed rise columns that reached the
+  timing's supply runs in the core. Fix: the ports leave on m3 at the west edge, and the core rises
+  from there.
+- Seen: the core's LVS joined trk_in, then boot, to avss. Causes: an m4 avss column at the switch's
+  south end under the core's trk_in run past the n-side switch, and with the larger CB, its lower
+  plate's m4 strip under the core's vias at the ports. Fixes: the logic row's avss joins on m2 at the
+  west edge, and the ports lie west of the capacitor.
+
+## Stress on the bootstrapped switch
+
+The row `boot_stress_margin` takes the least margin of any switch transistor to its family's rating
+(nominal plus 10%) over the `dc_boot` record of both switches, read on the labelled nets.
+The thick devices keep large margins (MN's gate reaches 3.05 V against 3.63 V at ff_cold). The tight
+ones are the 1.8 V devices of the mode logic and MP, whose nets are kicked past the rails by the
+edges around them. With the supply at 1.98 V at ff_cold, any kick above avdd or below avss is a miss.
+
+- Attempt 1: the first drawn cell read -0.043 V at tt. clamp fell to -0.22 V as charge dropped 3 V
+  through MCD's overlap, against a 0.84 um NAND pull-down. The NAND's nfets went to 1.5 um and its
+  slow pull-up back to 0.84/0.15 um, which gave +0.057 V at tt but -0.131 V at ff_cold, where pgate
+  reached 2.11 V and boot_b 2.09 V.
+- Attempt 2: MCP at its minimum width (0.42 um) and MPU at 0.84 um. ff_cold read -0.102 V.
+- Attempt 3: the tracks of boot_b, clamp and trk_b moved away from the boosted nets, with vin between
+  them. ff_cold read -0.107 V, so the wiring was not the path. The record shows the kick on trk_b's
+  rising edge at the end of a TG-mode frame: boot_b rises to 2.087 V through the gate-channel
+  capacitance of MTN, which conducts in TG mode, and trk and clamp reach 2.03 and 2.05 V.
+- Still open: the row stands in signoff/pending with -0.107 V at ff_cold (+0.066 V at tt, +0.232 V at
+  ss_hot, +0.217 V at ss_cold). Thick-oxide mode logic would remove most of it, but MP must stay a
+  1.8 V device, and its gate follows trk_b's undershoot to -0.021 V, 2.001 V from its avdd well.
+
+| Corner | TG Ron 0.6 / 0.9 / 1.2 V | Boot Ron 0.6 / 0.9 / 1.2 V | Boot spread | Full scale TG | Full scale boot | Stress margin |
+|---|---|---|---|---|---|---|
+| tt | 37.9 / 44.8 / 57.7 ohm | 32.2 / 32.9 / 33.5 ohm | 1.32 ohm | +0.021% | 0 | +0.066 V |
+| ss_hot | 55.5 / 68.1 / 95.0 ohm | 45.4 / 46.5 / 47.6 ohm | 2.22 ohm | +0.257% | +0.100% | +0.232 V |
+| ss_cold | 32.4 / 42.2 / 69.2 ohm | 25.7 / 26.3 / 27.0 ohm | 1.27 ohm | +0.294% | +0.086% | +0.217 V |
+| ff_cold | 23.6 / 27.0 / 33.1 ohm | 20.8 / 21.1 / 21.5 ohm | 0.69 ohm | -0.203% | -0.116% | -0.107 V |
+
+Every figure is from the drawn leaves, extracted, by `signoff sim signoff/hokan.toml BENCH --corner
+CORNER --samples 0` with the benches `switch`, `switch_boot`, `residue`, `residue_boot` and
+`dc_boot`. The eight DC inputs in boot mode read within 1 LSB at every corner (`dc_boot`, the ends one
+code inward), and CB charges from empty to at least 99.997% of avdd in one hold phase.
