@@ -12,7 +12,7 @@ PORTS = [("vin", "inout"), ("top", "inout"), ("trk", "in"), ("trk_b", "in"), ("b
 DEVICES = [
     fet("MN", "nfet_03v3_nvt", "top", "gate", "vin", "avss", 50, 0.5, 5,
         "native, carries the whole range: Ron 97 ohm at 1.2 V at ss_hot in TG mode. 10 um fingers match a kit bin. "
-        "Its gate reaches vin + 0.9 avdd, 3.0 V at ff_cold, inside the 3.3 V rating"),
+        "Its gate reaches 3.05 V at ff_cold in boot mode, inside the 3.63 V rating (3.3 V + 10%)"),
     fet("MP", "pfet_01v8_lvt", "top", "pgate", "vin", "avdd", 1, 0.35, 1,
         "kept small: per unit of conductance at 1.2 V it moves full scale four times as much as the NMOS. 1 um is a kit bin"),
 ]
@@ -38,7 +38,7 @@ DEVICES += [
     fet("MBI", "nfet_g5v0d10v5", "bottom", "charge", "vin", "avss", 4, 0.5, 1,
         "puts CB's lower plate on the input while tracking. Its stray loads vin, never top"),
     fet("MBD", "nfet_01v8", "bottom", "clamp", "avss", "avss", 1, 0.15, 1,
-        "1.8 V device: bottom never leaves 0 to vin. Empties the lower plate while holding and in TG mode"),
+        "1.8 V device: bottom stays between a few hundred mV below avss and vin. Empties the lower plate while holding and in TG mode"),
 ]
 
 # MODE LOGIC

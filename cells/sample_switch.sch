@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l_mn_D sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_mn_G sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l_mn_S sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l_mn_B sig_type=std_logic lab=avss}
-T {native, carries the whole range: Ron 97 ohm at 1.2 V at ss_hot in TG mode. 10 um fingers match a kit bin. Its gate reaches vin + 0.9 avdd, 3.0 V at ff_cold, inside the 3.3 V rating} -20 50 0 0 0.2 0.2 {}
+T {native, carries the whole range: Ron 97 ohm at 1.2 V at ss_hot in TG mode. 10 um fingers match a kit bin. Its gate reaches 3.05 V at ff_cold in boot mode, inside the 3.63 V rating (3.3 V + 10%)} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP
 L=0.35
 W=1
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 1020 170 0 1 {name=l_mbd_D sig_type=std_logic lab=bottom
 C {devices/lab_pin.sym} 980 200 0 0 {name=l_mbd_G sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l_mbd_S sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l_mbd_B sig_type=std_logic lab=avss}
-T {1.8 V device: bottom never leaves 0 to vin. Empties the lower plate while holding and in TG mode} 980 250 0 0 0.2 0.2 {}
+T {1.8 V device: bottom stays between a few hundred mV below avss and vin. Empties the lower plate while holding and in TG mode} 980 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIN_boot
 L=0.15
 W=0.84
