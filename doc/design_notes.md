@@ -729,6 +729,10 @@ the drawn gate and boost nets add about 30 fF.
   charge that MN's gate couples into the plate as it falls the rest of the way after cut-off, which
   grows with the input. In boot mode the channel charge is nearly constant and only the overlap term
   is left. The DC inputs still hold within 1 LSB, the ends reading one code inward.
+- The transmission gate's own gain at tt moved from 1.000128 to 0.99991 with the new switch and
+  timing, so `full_scale` reads +0.021% at tt against the stored reference. That is 0.03 LSB at the
+  ends, near the bench's numerical scatter, so Vr and GAIN_TT were left as set, and GAIN_BOOT_TT
+  (0.99176) was taken with the same Vr.
 
 - Seen: with the switch's own gate nets measured, `track_order` read 120.5 ps at tt against 150 ps.
 - Cause: MP's gate came from NAND(trk, boot_b), a stage behind trk, and trk had lost both MN gates
