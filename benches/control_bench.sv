@@ -7,7 +7,7 @@ module control_bench;
   localparam real LSB = 1.2 / 256.0;
   localparam real HIGH_TIME = 4.0;         // 50 MHz, 20% high
   localparam real LOW_TIME = 16.0;
-  localparam real TIME_LIMIT = 200000.0;   // ns
+  localparam int  CYCLE_LIMIT = 12000;
 
   real        vin, slope;
   logic       clk, rst_n, test_mode;
@@ -81,6 +81,39 @@ module control_bench;
     return {dut.analog.dac_p_rp, dut.analog.dac_p_rn, dut.analog.dac_n_rp, dut.analog.dac_n_rn};
   endfunction
 
+  // CALIBRATION REFERENCE
+  // The bank as written, in 1/16 LSB, updated on the falling edge that takes each write.
+  logic signed [7:0] offset_set;
+  logic signed [5:0] down_set [7];
+  logic signed [5:0] up_set [7];
+
+  // Unsaturated sum for the decisions of a code: bit g + 1 is group g's decision, bit 0 the last.
+  function automatic int calibrated_sum(input logic [7:0] code);
+    int sum = 2048 + offset_set;
+    for (int g = 0; g < 7; g++)
+      if (code[g + 1])
+        sum += (16 << g) + up_set[g];
+      else
+        sum -= (16 << g) + down_set[g];
+    return sum + (code[0] ? 8 : -8);
+  endfunction
+
+  function automatic logic [11:0] saturated(input int sum);
+    if (sum < 0)
+      return 12'd0;
+    if (sum > 4095)
+      return 12'd4095;
+    return sum[11:0];
+  endfunction
+
+  function automatic void clear_bank();
+    offset_set = '0;
+    for (int g = 0; g < 7; g++) begin
+      down_set[g] = '0;
+      up_set[g] = '0;
+    end
+  endfunction
+
   // CLOCK
   initial clk = 1'b0;
   always begin
@@ -100,20 +133,32 @@ module control_bench;
   logic [7:0] frame_code [2];
   real        frame_vin [2];            // held at F(1)
   logic [7:0] frame_expected [2];
+  bit         frame_written [2];        // a register was written from F(1) to F(9)
+  bit         frame_counted [2];        // index 1 holds a frame that ran since reset
+  int         cal_expected;             // unsaturated sum of the frame shown at valid
+  bit         boot_taken = 0;           // boot as the last frame started tracking
   event       advanced;
 
   integer tester_frames_seen = 0;     // frames that reached F(9)
   integer normal_frames_seen = 0;
+  integer cycles = 0;
+  integer writes_in_frame = 0;        // register writes taken from F(1) to F(9)
+  integer frames_invalidated = 0;     // conversions whose cal_valid was expected low for a write
+  integer saturated_high = 0;
+  integer saturated_low = 0;
 
   // Outputs registered at F(position), seen before the rising and before the next falling edge.
   task automatic check_outputs(input string edge_name);
-    bit expect_trk, expect_valid, expect_decision_valid, expect_decision;
+    bit expect_trk, expect_valid, expect_decision_valid, expect_decision, expect_cal_valid;
     int shown;
 
     if (position < 0) begin
       check(data === 8'd0 && valid === 1'b0 && decision === 1'b0 && decision_valid === 1'b0,
             "outputs_in_reset", $sformatf("%s: data %h valid %b decision %b decision_valid %b",
             edge_name, data, valid, decision, decision_valid));
+      check(cal_code === 12'd0 && cal_valid === 1'b0 && dut.control.sample_boot === 1'b0,
+            "calibration_outputs_in_reset", $sformatf("%s: cal_code %h cal_valid %b sample_boot %b",
+            edge_name, cal_code, cal_valid, dut.control.sample_boot));
       check(dut.analog.trk === 1'b1 && lines_seen() === TRACKING, "tracking_in_reset",
             $sformatf("%s: trk %b lines %h", edge_name, dut.analog.trk, lines_seen()));
       return;
@@ -133,6 +178,21 @@ module control_bench;
       check(data === frame_expected[shown], "conversion_code",
             $sformatf("%s: vin %0.6f V read %0d, expected %0d", edge_name, frame_vin[shown], data,
             frame_expected[shown]));
+    // The calibrated result follows valid by one cycle, unless the bank was written meanwhile.
+    expect_cal_valid = (position == 0) && frame_counted[1] && !frame_tester[1] && !frame_written[1];
+    check(cal_valid === expect_cal_valid, "cal_valid_once_a_frame",
+          $sformatf("%s of cycle %0d: cal_valid %b, expected %b", edge_name, position, cal_valid,
+          expect_cal_valid));
+    if (expect_valid && valid === 1'b1 && edge_name == "before rising edge")
+      cal_expected = calibrated_sum(data);
+    if (expect_cal_valid)
+      check(cal_code === saturated(cal_expected), "calibrated_code",
+            $sformatf("%s: data %0d cal_code %0d, expected %0d from a sum of %0d", edge_name, data,
+            cal_code, saturated(cal_expected), cal_expected));
+    check(dut.control.sample_boot === boot_taken, "boot_taken_at_frame_start",
+          $sformatf("%s of cycle %0d: sample_boot %b, expected %b", edge_name, position,
+          dut.control.sample_boot, boot_taken));
+
     check(decision_valid === expect_decision_valid, "decision_valid_pattern",
           $sformatf("%s of cycle %0d: decision_valid %b, expected %b", edge_name, position,
           decision_valid, expect_decision_valid));
@@ -143,8 +203,22 @@ module control_bench;
   endtask
 
   always @(negedge clk) begin
+    bit writing;
+
+    cycles++;
     if (started)
       check_outputs("before falling edge");
+
+    // A write is taken on this edge; address 15 holds no register.
+    writing = rst_n === 1'b1 && position >= 0 && cal_we === 1'b1 && cal_addr !== 4'd15;
+    if (writing) begin
+      if (cal_addr == 4'd0)
+        offset_set = cal_wdata[7:0];
+      else if (cal_addr <= 4'd7)
+        down_set[cal_addr - 1] = cal_wdata[5:0];
+      else
+        up_set[cal_addr - 8] = cal_wdata[5:0];
+    end
 
     if (rst_n !== 1'b1) begin
       position = -1;
@@ -155,20 +229,31 @@ module control_bench;
         position = 0;
         frame_tester[0] = 1'b0;
         frame_code[0] = 8'd0;
+        frame_written[0] = 1'b0;
       end
     end else begin
       position = (position + 1) % 10;
+      if (writing && position != 0) begin
+        frame_written[0] = 1'b1;
+        writes_in_frame++;
+      end
       if (position == 9) begin
         if (frame_tester[0])
           tester_frames_seen++;
         else
           normal_frames_seen++;
+        if (!frame_tester[0] && frame_written[0])
+          frames_invalidated++;
         frame_tester[1] = frame_tester[0];
         frame_code[1] = frame_code[0];
         frame_vin[1] = frame_vin[0];
         frame_expected[1] = frame_expected[0];
+        frame_written[1] = frame_written[0];
+        frame_counted[1] = 1'b1;
         frame_tester[0] = test_mode;
         frame_code[0] = test_code;
+        frame_written[0] = 1'b0;
+        boot_taken = boot;
       end else if (position == 1) begin
         frame_vin[0] = vin;
         frame_expected[0] = ideal_code(vin);
@@ -239,6 +324,32 @@ module control_bench;
       whole_frame = 0;
     end
 
+  // BOOT
+  // sample_boot moves only as a frame starts tracking, with trk.
+  always @(dut.control.sample_boot)
+    if (rst_n === 1'b1 && started)
+      check($realtime == last_fall && position == 9 && dut.analog.trk === 1'b1, "boot_moves_at_F9",
+            $sformatf("sample_boot became %b at cycle %0d", dut.control.sample_boot, position));
+
+  // SATURATION
+  // Counted at each calibrated result, so that the range ends are known to have been reached.
+  // Near the ends the result must stay within 16 LSB of the input, which no wrap of the sum can do.
+  bit checking_ends = 0;
+
+  always @(posedge cal_valid) begin
+    real ideal;
+    if (cal_expected > 4095)
+      saturated_high++;
+    if (cal_expected < 0)
+      saturated_low++;
+    if (checking_ends && frame_vin[1] * frame_vin[1] > 0.25) begin
+      ideal = 16.0 * (frame_vin[1] / LSB + 128.0);
+      ideal = (ideal < 0.0) ? 0.0 : (ideal > 4095.0) ? 4095.0 : ideal;
+      check(cal_code - ideal < 256.0 && ideal - cal_code < 256.0, "no_wrap_at_the_ends",
+            $sformatf("input %0.2f LSB read cal_code %0d", frame_vin[1] / LSB, cal_code));
+    end
+  end
+
   // RESET
   // Assertion is asynchronous, so the outputs are checked a moment after rst_n falls.
   always @(negedge rst_n) begin
@@ -247,6 +358,9 @@ module control_bench;
     release_edges = 0;
     trk_rose_at = -1.0;
     whole_frame = 0;
+    frame_counted[1] = 1'b0;
+    boot_taken = 0;
+    clear_bank();
     #0.1;
     check_outputs("after reset assertion");
   end
@@ -325,11 +439,83 @@ module control_bench;
     normal_frames_run++;
   endtask
 
+  // REGISTER PORT
+  // cal_we is held for one cycle from just after a falling edge, so the next falling edge takes the
+  // write. Unused data bits, and the port while cal_we is low, carry noise that must change nothing.
+  task automatic write_register(input logic [3:0] address, input int value);
+    cal_we = 1'b1;
+    cal_addr = address;
+    cal_wdata = $random(seed);
+    if (address == 4'd0)
+      cal_wdata[7:0] = value;
+    else
+      cal_wdata[5:0] = value;
+    @(advanced) #2.0;
+    cal_we = 1'b0;
+    cal_addr = $random(seed);
+    cal_wdata = $random(seed);
+  endtask
+
+  task automatic write_at(input int p, input logic [3:0] address, input int value);
+    at(p, 2.0);
+    write_register(address, value);
+  endtask
+
+  // The whole bank, written on 15 falling edges from F(1) of the next frame.
+  logic signed [7:0] bank_offset;
+  logic signed [5:0] bank_down [7];
+  logic signed [5:0] bank_up [7];
+
+  task automatic write_bank();
+    at(0, 2.0);
+    write_register(4'd0, bank_offset);
+    for (int g = 0; g < 7; g++)
+      write_register(4'(1 + g), bank_down[g]);
+    for (int g = 0; g < 7; g++)
+      write_register(4'(8 + g), bank_up[g]);
+  endtask
+
+  // A step off its weight by a fraction, in 1/16 LSB, rounded and clipped to the register.
+  function automatic int step_off(input int g, input real fraction);
+    int steps = $rtoi(16.0 * (2.0 ** g) * fraction + (fraction < 0.0 ? -0.5 : 0.5));
+    return (steps > 31) ? 31 : (steps < -32) ? -32 : steps;
+  endfunction
+
+  function automatic real uniform(input real low, input real high);
+    return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
+  endfunction
+
+  // Register written before frame A's sum starts, seen in A, and written back before frame C.
+  // effect_a and effect_b are what the register adds to the result of A and of B.
+  task automatic register_effect(input logic [3:0] address, input int value, input logic [7:0] code_a,
+                                 input int effect_a, input logic [7:0] code_b, input int effect_b);
+    convert(transition(code_a) + 0.5 * LSB);
+    write_register(address, value);
+    convert(transition(code_b) + 0.5 * LSB);
+    at(0, 2.0);
+    check(cal_valid === 1'b1 && data === code_a && $signed({1'b0, cal_code}) - (16 * code_a + 8) == effect_a,
+          "register_effect", $sformatf("address %0d value %0d: code %0d gave cal_code %0d, expected %0d",
+          address, value, data, cal_code, 16 * code_a + 8 + effect_a));
+    convert(transition(8'd100) + 0.5 * LSB);
+    write_register(address, 0);
+    check(cal_valid === 1'b1 && data === code_b && $signed({1'b0, cal_code}) - (16 * code_b + 8) == effect_b,
+          "register_effect", $sformatf("address %0d value %0d: code %0d gave cal_code %0d, expected %0d",
+          address, value, data, cal_code, 16 * code_b + 8 + effect_b));
+  endtask
+
+  task automatic set_boot(input int p, input real offset, input bit value);
+    at(p, offset);
+    boot = value;
+  endtask
+
   logic [7:0] servo_codes [] = '{8'd1, 8'd64, 8'd127, 8'd128, 8'd129, 8'd192, 8'd255,
                                   8'd2, 8'd3, 8'd45, 8'd99, 8'd171, 8'd213, 8'd254};
   int         centres [] = '{0, 1, 5, 37, 64, 100, 127, 128, 129, 150, 191, 200, 250, 254, 255};
   int         transitions [] = '{1, 64, 77, 128, 129, 171, 192, 255};
   real        over_range [] = '{0.6, -0.6, 0.65, -0.65, 0.7, -0.7, 1.0, -1.0};
+  int         end_offsets [] = '{64, -64};
+  real        boot_offsets [] = '{5.0, 17.0};
+  integer     invalidated;
 
   initial begin
     rst_n = 1'b1;
@@ -384,9 +570,114 @@ module control_bench;
     foreach (over_range[i])
       convert(over_range[i]);
 
+    // EACH REGISTER
+    // A step register acts only on decisions in its own direction: group g's down half, which takes
+    // its deviation away, when bit g + 1 of the code is 0, and its up half when it is 1.
+    register_effect(4'd0, 93, 8'd100, 93, 8'd156, 93);
+    register_effect(4'd0, -77, 8'd30, -77, 8'd230, -77);
+    for (int g = 0; g < 7; g++) begin
+      register_effect(4'(1 + g), 30 - 2 * g, 8'haa & ~(8'd2 << g), 2 * g - 30, 8'h55 | (8'd2 << g), 0);
+      register_effect(4'(8 + g), 2 * g - 31, 8'h55 | (8'd2 << g), 2 * g - 31, 8'haa & ~(8'd2 << g), 0);
+    end
+
+    // WRITES DURING A CONVERSION
+    // A write taken from F(1) to F(9) drops cal_valid for that frame alone, and the next frame uses
+    // the new value. A write at F(10), or to address 15, invalidates nothing.
+    invalidated = frames_invalidated;
+    for (int p = 0; p < 10; p++) begin
+      convert(uniform(-0.6, 0.6));
+      fork
+        write_at(p, 4'($unsigned($random(seed)) % 15), $random(seed));
+      join_none
+      convert(uniform(-0.6, 0.6));
+      convert(uniform(-0.6, 0.6));
+    end
+    convert(uniform(-0.6, 0.6));
+    fork
+      write_at(4, 4'd15, $random(seed));
+    join_none
+    convert(uniform(-0.6, 0.6));
+    convert(uniform(-0.6, 0.6));
+    check(frames_invalidated - invalidated == 9, "write_invalidates_its_frame",
+          $sformatf("%0d frames invalidated by 9 writes in conversion", frames_invalidated - invalidated));
+
+    // RANDOM REGISTER SETS
+    // Random inputs a little beyond full scale, boot at random and a tester frame now and then.
+    for (int set = 0; set < 24; set++) begin
+      bank_offset = $random(seed);
+      foreach (bank_down[g]) begin
+        bank_down[g] = $random(seed);
+        bank_up[g] = $random(seed);
+      end
+      fork
+        write_bank();
+      join_none
+      for (int i = 0; i < 14; i++) begin
+        boot = $random(seed);
+        if (($random(seed) & 7) == 0)
+          run_frame(1'b1, $random(seed), uniform(-0.6, 0.6));
+        else
+          convert(uniform(-0.62, 0.62));
+      end
+    end
+
+    // RANGE ENDS
+    // Every step 2% off its weight in one direction or the other, offsets of +4 and -4 LSB, and
+    // inputs within full scale +-4 LSB at both ends.
+    checking_ends = 1;
+    foreach (end_offsets[o])
+      for (int sign = 0; sign < 4; sign++) begin
+        bank_offset = end_offsets[o];
+        foreach (bank_down[g]) begin
+          bank_down[g] = step_off(g, (sign & 1) ? -0.02 : 0.02);
+          bank_up[g] = step_off(g, (sign & 2) ? -0.02 : 0.02);
+        end
+        fork
+          write_bank();
+        join_none
+        convert(0.0);
+        convert(0.0);
+        for (int k = -8; k < 8; k++) begin
+          convert(0.6 + (k + 0.5) * 0.5 * LSB);
+          convert(-0.6 + (k + 0.5) * 0.5 * LSB);
+        end
+      end
+    convert(0.0);
+    checking_ends = 0;
+
+    // BOOT
+    // boot changes at every point of a frame, in the low phase and in the high phase.
+    for (int p = 0; p < 10; p++)
+      foreach (boot_offsets[o]) begin
+        convert(uniform(-0.6, 0.6));
+        fork
+          set_boot(p, boot_offsets[o], !boot);
+        join_none
+        convert(uniform(-0.6, 0.6));
+        convert(uniform(-0.6, 0.6));
+      end
+
+    // RESET WITH A WRITTEN BANK
+    bank_offset = -100;
+    foreach (bank_down[g]) begin
+      bank_down[g] = 25;
+      bank_up[g] = -25;
+    end
+    fork
+      write_bank();
+    join_none
+    repeat (3)
+      convert(uniform(-0.6, 0.6));
+    reset_at(6, 3.0, 40.0, transition(8'd77) + 0.5 * LSB, 1'b0);
+    repeat (3)
+      convert(uniform(-0.6, 0.6));
+
     // Let the last frame finish.
     at(9, 5.0);
     at(0, 5.0);
+
+    check(saturated_high > 0 && saturated_low > 0, "both_ends_saturated",
+          $sformatf("%0d results saturated high and %0d low", saturated_high, saturated_low));
 
     check(normal_frames_seen == normal_frames_run, "every_conversion_checked",
           $sformatf("%0d conversions checked of %0d", normal_frames_seen, normal_frames_run));
@@ -397,12 +688,14 @@ module control_bench;
     $finish;
   end
 
-  // TIME LIMIT
-  // A bench that hangs prints no failures line, so it cannot pass.
+  // CYCLE LIMIT
+  // A bench that hangs stops here, and its unfinished run counts as a failure.
   initial begin
-    #(TIME_LIMIT);
-    $display("control_bench: time limit of %0.0f ns reached", TIME_LIMIT);
-    $fatal(1);
+    repeat (CYCLE_LIMIT) @(negedge clk);
+    check(1'b0, "cycle_limit", $sformatf("stimulus unfinished after %0d cycles", CYCLE_LIMIT));
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
   end
 
 endmodule

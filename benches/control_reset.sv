@@ -8,7 +8,7 @@ module control_reset;
   localparam real LOW_TIME = 16.0;
   localparam real RELEASE_AT = 105.0;      // ns, between two clock edges
   localparam int  FRAMES = 40;
-  localparam int  OUTPUT_BITS = 40;
+  localparam int  OUTPUT_BITS = 54;
 
   logic       clk, rst_n, cmp, test_mode;
   logic [7:0] test_code;
@@ -46,21 +46,38 @@ module control_reset;
     cmp = 1'bx;
     test_mode = 1'bx;
     test_code = 8'bx;
+    boot = 1'bx;
+    cal_we = 1'bx;
+    cal_addr = 4'bx;
+    cal_wdata = 12'bx;
     #(RELEASE_AT);
     rst_n = 1'b1;
     cmp = 1'b0;
     test_mode = 1'b0;
     test_code = 8'd0;
+    boot = 1'b0;
+    cal_we = 1'b0;
+    cal_addr = 4'd0;
+    cal_wdata = 12'd0;
     released = 1;
   end
 
-  // The comparator answers shortly after each rising edge, and the tester pins wander at random.
+  // The comparator answers shortly after each rising edge, and the tester, mode and register pins
+  // wander at random after each falling edge.
   always @(posedge clk)
     if (released) begin
       cmp <= #1 $random(seed);
       if (($random(seed) & 7) == 0)
         test_mode <= #3 ~test_mode;
       test_code <= #3 $random(seed);
+    end
+
+  always @(negedge clk)
+    if (released) begin
+      boot <= #2 $random(seed);
+      cal_we <= #2 ($random(seed) & 3) == 0;
+      cal_addr <= #2 $random(seed);
+      cal_wdata <= #2 $random(seed);
     end
 
   // COUNTING
@@ -76,7 +93,7 @@ module control_reset;
     if (released) begin
       samples++;
       unknowns += unknown_bits({trk, dac_p_rp, dac_p_rn, dac_n_rp, dac_n_rn, data, valid, decision,
-                                decision_valid});
+                                decision_valid, sample_boot, cal_code, cal_valid});
     end
 
   initial begin

@@ -16,7 +16,7 @@ set_timing_derate -late 1.05
 
 # DRIVERS
 # cmp comes from the latch's output NAND pair, whose devices are about those of an inv_1.
-set_input_transition 0.1 [get_ports {rst_n test_mode test_code[*]}]
+set_input_transition 0.1 [get_ports {rst_n test_mode test_code[*] boot cal_we cal_addr[*] cal_wdata[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports cmp]
 
 # LOADS
@@ -31,8 +31,11 @@ set_load 0.05 [get_ports {dac_p_rp[1] dac_p_rn[1] dac_n_rp[1] dac_n_rn[1]}]
 set_load 0.05 [get_ports {dac_p_rp[0] dac_p_rn[0] dac_n_rp[0] dac_n_rn[0]}]
 set_load 0.02 [get_ports trk]
 
+# sample_boot runs along the core's south edge and up the channel to both sampling switches.
+set_load 0.05 [get_ports sample_boot]
+
 # A pad's OUT pin is about 37 fF, and the run to the pad ring adds about as much again.
-set_load 0.08 [get_ports {data[*] valid decision decision_valid}]
+set_load 0.08 [get_ports {data[*] valid decision decision_valid cal_code[*] cal_valid}]
 
 # COMPARATOR
 # The latch fires on the rising edge and resolves 0.2 mV within 1.22 ns at ss_cold (headroom bench).
@@ -46,6 +49,14 @@ set_input_delay -clock clk -min 0.0 [get_ports cmp]
 # edge that takes them. Its driver, the board and the input pad take 1 to 5 ns.
 set_input_delay -clock clk -clock_fall -max 5.0 [get_ports {test_mode test_code[*]}]
 set_input_delay -clock clk -clock_fall -min 1.0 [get_ports {test_mode test_code[*]}]
+
+# MODE AND CALIBRATION INPUTS
+# The host drives boot and the register port like the tester pins. A write takes effect on the
+# falling edge after cal_we rises, so each register's flops capture cal_wdata on the same edge
+# that launched it, through the gated clock's extra latency. The 1 ns hold bound covers that latency.
+set mode_inputs [get_ports {boot cal_we cal_addr[*] cal_wdata[*]}]
+set_input_delay -clock clk -clock_fall -max 5.0 $mode_inputs
+set_input_delay -clock clk -clock_fall -min 1.0 $mode_inputs
 
 # RESET
 # rst_n is asynchronous and reaches only the two-flop synchroniser, which takes its release on a
@@ -65,16 +76,16 @@ for {set group 0} {$group < 7} {incr group} {
         [get_ports "dac_p_rp[$group] dac_p_rn[$group] dac_n_rp[$group] dac_n_rn[$group]"]
 }
 
-# trk gets the group-6 budget. The preamplifier settles from its shorted inputs, so a late start
-# shrinks the first decision's overdrive without changing its sign.
-set_output_delay -clock clk -max [expr {10 * log(2) * 1.15}] [get_ports trk]
+# trk and sample_boot get the group-6 budget. The preamplifier settles from its shorted inputs, so a
+# late start shrinks the first decision's overdrive without changing its sign.
+set_output_delay -clock clk -max [expr {10 * log(2) * 1.15}] [get_ports {trk sample_boot}]
 
 # The tester state moves the DAC on the rising edge of the first decision, which is marked invalid,
 # so the latch asks for no hold time on these lines.
-set_output_delay -clock clk -min 0.0 [get_ports {dac_p_rp[*] dac_p_rn[*] dac_n_rp[*] dac_n_rn[*] trk}]
+set_output_delay -clock clk -min 0.0 [get_ports {dac_p_rp[*] dac_p_rn[*] dac_n_rp[*] dac_n_rn[*] trk sample_boot}]
 
 # PAD OUTPUTS
 # The tester strobes on the next falling edge, and the pad and board take up to half a period.
-set pad_outputs [get_ports {data[*] valid decision decision_valid}]
+set pad_outputs [get_ports {data[*] valid decision decision_valid cal_code[*] cal_valid}]
 set_output_delay -clock clk -clock_fall -max 10.0 $pad_outputs
 set_output_delay -clock clk -clock_fall -min 0.0 $pad_outputs

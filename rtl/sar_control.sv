@@ -49,6 +49,7 @@ module sar_control (
   logic       pending_last;            // the last decision of the frame waits
   logic       pending_bit;
   logic [2:0] pending_group;
+  logic       writing;
   logic       written;                 // a register was written while this frame's sum was formed
 
   // RESET SYNCHRONISER
@@ -227,13 +228,16 @@ module sar_control (
     else if (pending)
       sum <= sum + step;
 
+  // Address 15 holds no register, so a write there leaves the result valid.
+  assign writing = cal_we && cal_addr != 4'd15;
+
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n)
       written <= 1'b0;
     else if (cycle == 4'd0)
-      written <= cal_we;
+      written <= writing;
     else
-      written <= written || cal_we;
+      written <= written || writing;
 
   // CALIBRATED RESULT
   // The sum is carried in 14 bits and saturates into the 12 bits of cal_code at both ends.
