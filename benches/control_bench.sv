@@ -331,6 +331,12 @@ module control_bench;
       check($realtime == last_fall && position == 9 && dut.analog.trk === 1'b1, "boot_moves_at_F9",
             $sformatf("sample_boot became %b at cycle %0d", dut.control.sample_boot, position));
 
+  // cal_code moves only with a result, one falling edge after valid rose.
+  always @(cal_code)
+    if (rst_n === 1'b1 && started)
+      check($realtime == last_fall && position == 0, "cal_code_moves_with_result",
+            $sformatf("cal_code became %0d at cycle %0d", cal_code, position));
+
   // SATURATION
   // Counted at each calibrated result, so that the range ends are known to have been reached.
   // Near the ends the result must stay within 16 LSB of the input, which no wrap of the sum can do.

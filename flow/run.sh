@@ -34,7 +34,7 @@ drc_count=$(grep -c "violation type" "$drc" || true)
 # Each view in a session of its own. Both slow views are timed, because at 1.60 V the cold one has
 # the slower flops and the hot one the slower inverters.
 declare -A view_lib=([slow]=ss_n40C_1v60 [hot]=ss_100C_1v60 [fast]=ff_n40C_1v95)
-declare -A setup hold
+declare -A setup hold dac_delay
 antenna_count=
 for view in slow hot fast; do
     log=$run/sta_$view.log
@@ -46,6 +46,10 @@ for view in slow hot fast; do
     setup[$view]=$(sed -n 's/^setup_ns \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$log")
     hold[$view]=$(sed -n 's/^hold_ns \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$log")
     [ -n "${setup[$view]}" ] && [ -n "${hold[$view]}" ] || fail "no slack read from $log"
+    if [ $view != fast ]; then
+        dac_delay[$view]=$(sed -n 's/^dac_delay_ns \([0-9][0-9.]*\)$/\1/p' "$log")
+        [ -n "${dac_delay[$view]}" ] || fail "no DAC line delay read from $log"
+    fi
     if [ $view = slow ]; then
         antenna_count=$(sed -n 's/^antenna_nets \([0-9][0-9]*\)$/\1/p' "$log")
         [ -n "$antenna_count" ] || fail "no antenna count read from $log"
@@ -57,3 +61,4 @@ setup_slack=$(printf "%s\n%s\n" "${setup[slow]}" "${setup[hot]}" | sort -g | hea
 echo "violations = $((drc_count + antenna_count))"
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = ${hold[fast]}"
+printf "%s\n%s\n" "${dac_delay[slow]}" "${dac_delay[hot]}" | sort -g | tail -n 1 | sed 's/^/dac_delay_ns = /'

@@ -30,6 +30,20 @@ foreach {side name} {max setup min hold} {
     puts [format "%s_ns %.3f" $name $slack]
 }
 
+# DAC LINES
+# Routed delay from the falling edge of clk at its port to the latest DAC line, which the settling
+# bench assumes at the slow corners.
+if {$view ne "fast"} {
+    set fall [expr {[lindex [[get_clocks clk] waveform] 1] * 1e9}]
+    set latest 0.0
+    set lines [get_ports {dac_p_rp[*] dac_p_rn[*] dac_n_rp[*] dac_n_rn[*]}]
+    foreach path [find_timing_paths -to $lines -path_delay max -group_path_count 28] {
+        set arrival [get_property [lindex [get_property $path points] end] arrival]
+        set latest [expr {max($latest, $arrival - $fall)}]
+    }
+    puts [format "dac_delay_ns %.3f" $latest]
+}
+
 # ANTENNAS
 if {$::env(FLOW_ANTENNAS)} {
     puts "antenna_nets [check_antennas -report_file $reports/sta_antennas.rpt]"

@@ -42,13 +42,17 @@ module sar_control (
   logic signed [7:0] cal_offset;       // 1/16 LSB
   logic signed [5:0] cal_down [7];     // deviation of each group's falling step, 1/16 LSB
   logic signed [5:0] cal_up [7];       // deviation of each group's rising step, 1/16 LSB
+  logic       write_enable;            // latched while clk is high
+  logic       write_clock;             // falls only on edges that take a write
   logic [14:0] bank_clock;             // gated, one a register
   logic signed [13:0] sum;             // input estimate, 1/16 LSB
   logic signed [13:0] step;
-  logic       pending;                 // a registered decision waits to be added
-  logic       pending_last;            // the last decision of the frame waits
-  logic       pending_bit;
-  logic [2:0] pending_group;
+  logic signed [13:0] result;          // sum with the last decision's half LSB
+  logic       adding;                  // a registered decision is added on this edge
+  logic [2:0] added_group;
+  logic       added_bit;
+  logic       result_enable;           // latched while clk is high
+  logic       result_clock;
   logic       writing;
   logic       written;                 // a register was written while this frame's sum was formed
 
@@ -166,15 +170,21 @@ module sar_control (
     end
 
   // CALIBRATION BANK
-  // Each register has its own clock, gated by its write enable, so that the bank draws no clock
-  // power between writes. The enable is latched while clk is high, so a gated clock only ever
-  // falls with clk.
+  // The bank's clocks are gated in two levels, so that it draws no clock power between writes and
+  // clk drives one latch and one gate for all of it. The write clock falls only on a falling edge
+  // that takes a write, and each register's clock only with it. Each enable is latched while its
+  // clock is high, so no gated clock can fall except with clk.
+  always_latch
+    if (clk)
+      write_enable = cal_we;
+  assign write_clock = clk | ~write_enable;
+
   for (genvar index = 0; index < 15; index++) begin : bank_gate
     logic enable_latched;
     always_latch
-      if (clk)
-        enable_latched = cal_we && cal_addr == 4'(index);
-    assign bank_clock[index] = clk | ~enable_latched;
+      if (write_clock)
+        enable_latched = cal_addr == 4'(index);
+    assign bank_clock[index] = write_clock | ~enable_latched;
   end
 
   always_ff @(negedge bank_clock[0] or negedge reset_n)
@@ -198,34 +208,25 @@ module sar_control (
   end
 
   // CALIBRATED SUM
-  // Each decision is added one cycle after it is registered, so no adder sits behind cmp. A rising
-  // step adds its weight to the estimate and a falling step takes it away; the last decision adds or
-  // takes half an LSB, which puts the estimate at the centre of its bin.
-  always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      pending       <= 1'b0;
-      pending_last  <= 1'b0;
-      pending_bit   <= 1'b0;
-      pending_group <= '0;
-    end else begin
-      pending       <= deciding && !tester;
-      pending_last  <= cycle == FRAME_START && !tester;
-      pending_bit   <= cmp;
-      pending_group <= group;
-    end
+  // Each decision is added one cycle after it is registered, so no adder sits behind cmp. It is read
+  // back from the p-side rp line of its group, which rises after a 1. A rising step adds its weight
+  // to the estimate and a falling step takes it away.
+  assign adding      = (cycle >= 4'd2) && (cycle <= FRAME_START) && !tester;
+  assign added_group = 3'(4'd8 - cycle);
+  assign added_bit   = conv_rp[added_group];
 
   always_comb
-    if (pending_bit)
-      step = (14'sd16 <<< pending_group) + 14'(cal_up[pending_group]);
+    if (added_bit)
+      step = (14'sd16 <<< added_group) + 14'(cal_up[added_group]);
     else
-      step = -(14'sd16 <<< pending_group) - 14'(cal_down[pending_group]);
+      step = -(14'sd16 <<< added_group) - 14'(cal_down[added_group]);
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n)
       sum <= '0;
     else if (cycle == 4'd0)
       sum <= 14'sd2048 + 14'(cal_offset);
-    else if (pending)
+    else if (adding)
       sum <= sum + step;
 
   // Address 15 holds no register, so a write there leaves the result valid.
@@ -240,21 +241,30 @@ module sar_control (
       written <= written || writing;
 
   // CALIBRATED RESULT
-  // The sum is carried in 14 bits and saturates into the 12 bits of cal_code at both ends.
+  // valid is high for the cycle after a conversion's last decision, which data[0] holds. That half
+  // LSB puts the estimate at the centre of its bin. The 14-bit sum saturates into the 12 bits of
+  // cal_code, whose clock is gated by valid, because it changes once a frame.
+  assign result = sum + (data[0] ? 14'sd8 : -14'sd8);
+
+  always_latch
+    if (clk)
+      result_enable = valid;
+  assign result_clock = clk | ~result_enable;
+
+  always_ff @(negedge result_clock or negedge reset_n)
+    if (!reset_n)
+      cal_code <= '0;
+    else if (result < 0)
+      cal_code <= '0;
+    else if (result > 14'sd4095)
+      cal_code <= 12'd4095;
+    else
+      cal_code <= 12'(result);
+
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      cal_code  <= '0;
+    if (!reset_n)
       cal_valid <= 1'b0;
-    end else begin
-      cal_valid <= pending_last && !written;
-      if (pending_last) begin
-        if (sum + (pending_bit ? 14'sd8 : -14'sd8) < 0)
-          cal_code <= '0;
-        else if (sum + (pending_bit ? 14'sd8 : -14'sd8) > 14'sd4095)
-          cal_code <= 12'd4095;
-        else
-          cal_code <= 12'(sum + (pending_bit ? 14'sd8 : -14'sd8));
-      end
-    end
+    else
+      cal_valid <= valid && !written;
 
 endmodule
