@@ -29,9 +29,18 @@ export BUFFER_PORTS_ARGS = -inputs
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
+# PINS
+# The last met4 stripe of the power grid can fall within a micron of the right edge, and its via
+# stacks then leave no met3 spacing to pins there, which detailed routing never clears. The pins
+# stay off that edge.
+export PLACE_PINS_ARGS = -exclude right:*
+
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
+
+# CLOCK TREE
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/delay_buffers.tcl
 
 # TIE CELL PADDING
 # conb_1 beside some cells breaks npc.2, so it keeps a free site either side at every legalisation.

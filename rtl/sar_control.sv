@@ -50,7 +50,7 @@ module sar_control (
   logic signed [13:0] result;          // sum with the last decision's half LSB
   logic       adding;                  // a registered decision is added on this edge
   logic [2:0] added_group;
-  logic       added_bit;
+  logic       decided;                 // the decision registered on the last falling edge
   logic       result_enable;           // latched while clk is high
   logic       result_clock;
   logic       writing;
@@ -208,15 +208,20 @@ module sar_control (
   end
 
   // CALIBRATED SUM
-  // Each decision is added one cycle after it is registered, so no adder sits behind cmp. It is read
-  // back from the p-side rp line of its group, which rises after a 1. A rising step adds its weight
-  // to the estimate and a falling step takes it away.
+  // Each decision is added one cycle after it is registered, so no adder sits behind cmp. It has a
+  // register of its own, because reading it back from the DAC state would load the flops that drive
+  // the DAC lines. A rising step adds its weight to the estimate and a falling step takes it away.
   assign adding      = (cycle >= 4'd2) && (cycle <= FRAME_START) && !tester;
   assign added_group = 3'(4'd8 - cycle);
-  assign added_bit   = conv_rp[added_group];
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n)
+      decided <= 1'b0;
+    else
+      decided <= cmp;
 
   always_comb
-    if (added_bit)
+    if (decided)
       step = (14'sd16 <<< added_group) + 14'(cal_up[added_group]);
     else
       step = -(14'sd16 <<< added_group) - 14'(cal_down[added_group]);
@@ -241,10 +246,10 @@ module sar_control (
       written <= written || writing;
 
   // CALIBRATED RESULT
-  // valid is high for the cycle after a conversion's last decision, which data[0] holds. That half
-  // LSB puts the estimate at the centre of its bin. The 14-bit sum saturates into the 12 bits of
+  // valid is high for the cycle after a conversion's last decision. Its half LSB puts the estimate
+  // at the centre of its bin. The 14-bit sum saturates into the 12 bits of
   // cal_code, whose clock is gated by valid, because it changes once a frame.
-  assign result = sum + (data[0] ? 14'sd8 : -14'sd8);
+  assign result = sum + (decided ? 14'sd8 : -14'sd8);
 
   always_latch
     if (clk)

@@ -699,3 +699,26 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
 - Seen: the first sampling switch wiring put 11 fF on its top-plate node, 6.8 fF of it to vin. Cause:
   3 um met2 buses across the middle of the fingers. Fix: the fingers are fed from opposite ends by
   0.8 um bars, 9.2 fF in all, of which about 7.7 fF is the generator's own strip geometry.
+
+## Calibration logic in the control
+
+- Seen: the planted test_code fault stopped applying once the frame-mode block also took boot, so
+  the fault check could not run. Fix: the patch is written against the new block, and the bank
+  fault beside it (rising-step registers decoded one address low) is written the same way. On a
+  scratch copy, `bash benches/logic.sh` reads 56 and 792 failures with them.
+- Seen: the control bench read one code high for inputs placed exactly on a transition (full scale
+  plus or minus whole LSB). Cause: the ideal core compares reals, and an input on a transition sits
+  on the rounding of (k - 128) LSB. Fix: the range-end inputs lie on quarter LSB, never on a
+  transition.
+- Seen: with the first cut of the bank (15 latches and 15 gates on clk, one level of gating), CTS
+  put two clkbuf_16 delay buffers ahead of every ungated register, 0.65 ns at ss_n40C_1v60. With the
+  bank gated in two levels it put 14. Cause: CTS balances the latency of each clock-gated subtree
+  against the ungated one, and the gated subtrees are the deeper. `-delay_buffer_derate 0` in
+  CTS_ARGS left the count unchanged. Fix: a POST_CTS_TCL hook (flow/delay_buffers.tcl) takes the
+  delay buffers out again. The gated flops only take cal_wdata and the sum, whose hold the repair
+  after global routing covers.
+- Seen: an output delay that holds every DAC line within 3.2 ns of the falling edge (16 - 3.2 ns
+  against the rising edge) left -0.83 ns of setup slack at ss_n40C_1v60 with the first cut. Cause:
+  clock tree, dfrtn_1 and the or2_4 and buffer into 0.2 pF take about 3.8 ns there with the 5%
+  derate. The settling constraints per group were kept, and the flow prints the routed delay to the
+  slowest DAC line (`dac_delay_ns`) beside the slacks.
