@@ -722,3 +722,17 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
   clock tree, dfrtn_1 and the or2_4 and buffer into 0.2 pF take about 3.8 ns there with the 5%
   derate. The settling constraints per group were kept, and the flow prints the routed delay to the
   slowest DAC line (`dac_delay_ns`) beside the slacks.
+- Seen: detailed routing stopped at three met3 spacing violations for 20 iterations and more, each
+  between VDD and a pin on the right edge (cal_valid, cal_code[11], decision_valid at x = 165 um).
+  Cause: with fewer cells the die shrank, and the last met4 stripe of the power grid fell within a
+  micron of the right edge, where its via stacks leave no met3 spacing to the pins. Fix: the pins
+  stay off that edge (PLACE_PINS_ARGS), and routing then ends clean.
+- Seen: reading each decision back from the DAC state, to save its register, slowed the group-6
+  lines. The flops that drive them also fed the step select. Fix: the decision has a register of
+  its own again, loaded from cmp beside the conversion registers.
+- Seen: the power bench stopped at its 20-minute limit with the first cut of the calibration logic
+  (`signoff sim signoff/hokan.toml power --corner tt --samples 0`), before ngspice finished. Cause:
+  the control grew from 198 cells (2801 transistors) to 708 (9032), and the power bench simulates
+  every one of them. The bank's 92 flops and its adder are most of it. A hand run of the same deck
+  with the bank gated in two levels (706 cells, 8915 transistors) took more than an hour of CPU on the
+  shared machine. The control as committed is 687 cells and 8787 transistors.
