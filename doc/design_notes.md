@@ -734,5 +734,9 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
   (`signoff sim signoff/hokan.toml power --corner tt --samples 0`), before ngspice finished. Cause:
   the control grew from 198 cells (2801 transistors) to 708 (9032), and the power bench simulates
   every one of them. The bank's 92 flops and its adder are most of it. A hand run of the same deck
-  with the bank gated in two levels (706 cells, 8915 transistors) took more than an hour of CPU on the
-  shared machine. The control as committed is 687 cells and 8787 transistors.
+  with the bank gated in two levels (706 cells, 8915 transistors) reached 565 ns of its 1200 ns after
+  75 CPU minutes on the shared machine and then ended without a result. The control as committed is
+  687 cells and 8787 transistors. Liberty power of the synthesised netlist at tt with idle register
+  pins is 1.96 times that of the control before calibration, which points to about 165 uW against
+  the 100 uW budget. The free-running sum, its step select and adder, which move every cycle, are
+  the larger share.
