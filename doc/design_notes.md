@@ -786,3 +786,44 @@ Every figure is from the drawn leaves, extracted, by `signoff sim signoff/hokan.
 CORNER --samples 0` with the benches `switch`, `switch_boot`, `residue`, `residue_boot` and
 `dc_boot`. The eight DC inputs in boot mode read within 1 LSB at every corner (`dc_boot`, the ends one
 code inward), and CB charges from empty to at least 99.997% of avdd in one hold phase.
+
+## Calibration logic in the control
+
+- Seen: the planted test_code fault stopped applying once the frame-mode block also took boot, so
+  the fault check could not run. Fix: the patch is written against the new block, and the bank
+  fault beside it (rising-step registers decoded one address low) is written the same way. On a
+  scratch copy, `bash benches/logic.sh` reads 56 and 792 failures with them.
+- Seen: the control bench read one code high for inputs placed exactly on a transition (full scale
+  plus or minus whole LSB). Cause: the ideal core compares reals, and an input on a transition sits
+  on the rounding of (k - 128) LSB. Fix: the range-end inputs lie on quarter LSB, never on a
+  transition.
+- Seen: with the first cut of the bank (15 latches and 15 gates on clk, one level of gating), CTS
+  put two clkbuf_16 delay buffers ahead of every ungated register, 0.65 ns at ss_n40C_1v60. With the
+  bank gated in two levels it put 14. Cause: CTS balances the latency of each clock-gated subtree
+  against the ungated one, and the gated subtrees are the deeper. `-delay_buffer_derate 0` in
+  CTS_ARGS left the count unchanged. Fix: a POST_CTS_TCL hook (flow/delay_buffers.tcl) takes the
+  delay buffers out again. The gated flops only take cal_wdata and the sum, whose hold the repair
+  after global routing covers.
+- Seen: an output delay that holds every DAC line within 3.2 ns of the falling edge (16 - 3.2 ns
+  against the rising edge) left -0.83 ns of setup slack at ss_n40C_1v60 with the first cut. Cause:
+  clock tree, dfrtn_1 and the or2_4 and buffer into 0.2 pF take about 3.8 ns there with the 5%
+  derate. The settling constraints per group were kept, and the flow prints the routed delay to the
+  slowest DAC line (`dac_delay_ns`) beside the slacks.
+- Seen: detailed routing stopped at three met3 spacing violations for 20 iterations and more, each
+  between VDD and a pin on the right edge (cal_valid, cal_code[11], decision_valid at x = 165 um).
+  Cause: with fewer cells the die shrank, and the last met4 stripe of the power grid fell within a
+  micron of the right edge, where its via stacks leave no met3 spacing to the pins. Fix: the pins
+  stay off that edge (PLACE_PINS_ARGS), and routing then ends clean.
+- Seen: reading each decision back from the DAC state, to save its register, slowed the group-6
+  lines. The flops that drive them also fed the step select. Fix: the decision has a register of
+  its own again, loaded from cmp beside the conversion registers.
+- Seen: the power bench stopped at its 20-minute limit with the first cut of the calibration logic
+  (`signoff sim signoff/hokan.toml power --corner tt --samples 0`), before ngspice finished. Cause:
+  the control grew from 198 cells (2801 transistors) to 708 (9032), and the power bench simulates
+  every one of them. The bank's 92 flops and its adder are most of it. A hand run of the same deck
+  with the bank gated in two levels (706 cells, 8915 transistors) reached 565 ns of its 1200 ns after
+  75 CPU minutes on the shared machine and then ended without a result. The control as committed is
+  687 cells and 8787 transistors. Liberty power of the synthesised netlist at tt with idle register
+  pins is 1.96 times that of the control before calibration, which points to about 165 uW against
+  the 100 uW budget. The free-running sum, its step select and adder, which move every cycle, are
+  the larger share.
