@@ -1,0 +1,157 @@
+import math
+from numbers import Real
+
+import numpy as np
+
+GROUPS = 7
+CODES = 256
+RESOLUTION = 16                  # register steps per LSB
+OFFSET_BITS = 8
+STEP_BITS = 6
+REGISTERS = 1 + 2 * GROUPS      # offset, then the falling steps, then the rising steps
+
+# Midscale and the codes whose lowest set bit selects each group in both directions.
+CHOSEN_CODES = [128, 64, 192] + [128 + 2 ** group for group in range(6)] + [128 - 2 ** group for group in range(6)]
+
+
+class CalibrationError(ValueError):
+    pass
+
+
+def down_address(group):
+    return 1 + group
+
+
+def up_address(group):
+    return 1 + GROUPS + group
+
+
+# TRANSITION MODEL
+def switched_groups(code):
+    """(group, rising) of every group that a tester frame of code switches.
+
+    Group g carries bit g + 1 of the code and is switched when the code's lowest set bit is at or
+    below g; the others stay at their tracking state."""
+    lowest = (code & -code).bit_length() - 1
+    return [(group, bool(code >> (group + 1) & 1)) for group in range(lowest, GROUPS)]
+
+
+def design_row(code):
+    """Coefficients of T(code) on the offset and the 14 steps, in register order."""
+    row = [0.0] * REGISTERS
+    row[0] = 1.0
+    for group, rising in switched_groups(code):
+        if rising:
+            row[up_address(group)] = 1.0
+        else:
+            row[down_address(group)] = -1.0
+    return row
+
+
+def ideal_steps():
+    return [0.0] + [float(2 ** group) for group in range(GROUPS)] * 2
+
+
+def transition(code, steps):
+    """T(code) in LSB from midscale, with steps in register order (offset, D, U) in LSB."""
+    return sum(weight * value for weight, value in zip(design_row(code), steps))
+
+
+# FIT
+def checked(transitions):
+    if not hasattr(transitions, "items"):
+        raise CalibrationError("transitions must map codes to levels")
+    if not transitions:
+        raise CalibrationError("no transitions")
+    rows = {}
+    for code, level in transitions.items():
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 < code < CODES:
+            raise CalibrationError(f"code {code!r} is not a code 1..{CODES - 1}")
+        if isinstance(level, bool) or not isinstance(level, Real) or not math.isfinite(level):
+            raise CalibrationError(f"transition of code {code} is {level!r}, not a finite number")
+        rows[code] = float(level)
+    return rows
+
+
+def fit_steps(transitions):
+    """Offset and the 14 steps in LSB, in register order, by least squares over the given codes."""
+    levels = checked(transitions)
+    codes = sorted(levels)
+    matrix = np.array([design_row(code) for code in codes])
+    rank = np.linalg.matrix_rank(matrix)
+    if rank < REGISTERS:
+        raise CalibrationError(f"codes {codes} fix only {rank} of the {REGISTERS} unknowns")
+    solution, *_ = np.linalg.lstsq(matrix, np.array([levels[code] for code in codes]), rcond=None)
+    return [float(value) for value in solution]
+
+
+def width(address):
+    return OFFSET_BITS if address == 0 else STEP_BITS
+
+
+def registers_from_steps(steps):
+    """Register values in 1/16 LSB: the offset, and each step's deviation from its binary weight."""
+    values = []
+    for address, (step, ideal) in enumerate(zip(steps, ideal_steps())):
+        value = math.floor((step - ideal) * RESOLUTION + 0.5)
+        limit = 2 ** (width(address) - 1)
+        if not -limit <= value < limit:
+            raise CalibrationError(f"register {address} needs {value}/16 LSB, outside its "
+                                   f"{width(address)} signed bits")
+        values.append(value)
+    return values
+
+
+def solve(transitions):
+    """The 15 register values, in address order, from servoed transitions in LSB."""
+    return registers_from_steps(fit_steps(transitions))
+
+
+def register_words(registers):
+    """cal_wdata of each write, two's complement in the register's own width."""
+    if len(registers) != REGISTERS:
+        raise CalibrationError(f"{len(registers)} register values, {REGISTERS} expected")
+    return [value & (2 ** width(address) - 1) for address, value in enumerate(registers)]
+
+
+# CALIBRATED ESTIMATE
+def calibrated_code(code, registers):
+    """cal_code of a conversion that decided code, as the control forms it, in 1/16 LSB."""
+    if len(registers) != REGISTERS:
+        raise CalibrationError(f"{len(registers)} register values, {REGISTERS} expected")
+    total = CODES * RESOLUTION // 2 + registers[0]
+    for group in range(GROUPS):
+        weight = RESOLUTION * 2 ** group
+        if code >> (group + 1) & 1:
+            total += weight + registers[up_address(group)]
+        else:
+            total -= weight + registers[down_address(group)]
+    total += RESOLUTION // 2 if code & 1 else -RESOLUTION // 2
+    return min(CODES * RESOLUTION - 1, max(0, total))
+
+
+def calibrated_codes(registers):
+    return [calibrated_code(code, registers) for code in range(CODES)]
+
+
+# CHECKS
+def centre_errors(estimates, transitions):
+    """estimate / 16 less the bin centre, in LSB, for codes 1..254.
+
+    Codes 0 and 255 have open bins, with one transition each, so they have no centre."""
+    errors = {}
+    for code in range(1, CODES - 1):
+        centre = (transitions[code] + transitions[code + 1]) / 2 + CODES // 2
+        errors[code] = estimates[code] / RESOLUTION - centre
+    return errors
+
+
+def reported_inl(estimates, transitions):
+    """End-point INL of the reported value against the bin centre, in LSB, for codes 1..254."""
+    centres = {code: (transitions[code] + transitions[code + 1]) / 2 for code in range(1, CODES - 1)}
+    first, last = 1, CODES - 2
+    reported = {code: estimates[code] / RESOLUTION for code in centres}
+    gain = (reported[last] - reported[first]) / (centres[last] - centres[first])
+    if not gain > 0:
+        raise CalibrationError("reported values fall as the bin centres rise")
+    return {code: reported[code] - reported[first] - gain * (centres[code] - centres[first]) for code in centres}

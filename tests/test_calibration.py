@@ -1,0 +1,140 @@
+import math
+
+import pytest
+
+from measure import calibration
+from measure.calibration import CHOSEN_CODES, CalibrationError, down_address, up_address
+
+
+def servoed(offset=0.0, down=None, up=None, codes=CHOSEN_CODES):
+    """Transitions of codes with the given offset and step errors, in LSB."""
+    steps = calibration.ideal_steps()
+    steps[0] = offset
+    for group, error in (down or {}).items():
+        steps[down_address(group)] += error
+    for group, error in (up or {}).items():
+        steps[up_address(group)] += error
+    return {code: calibration.transition(code, steps) for code in codes}
+
+
+def test_ideal_transitions_sit_at_k_minus_128():
+    steps = calibration.ideal_steps()
+    assert all(calibration.transition(code, steps) == code - 128 for code in range(1, 256))
+
+
+def test_ideal_weights_give_zeros():
+    assert calibration.solve(servoed()) == [0] * 15
+
+
+def test_known_errors_come_back_exactly():
+    transitions = servoed(offset=-0.75, down={6: 1.25, 2: -0.5, 0: 0.0625}, up={6: -1.9375, 4: 0.3125, 1: -2.0})
+    registers = calibration.solve(transitions)
+    expected = [0] * 15
+    expected[0] = -12
+    expected[down_address(6)], expected[down_address(2)], expected[down_address(0)] = 20, -8, 1
+    expected[up_address(6)], expected[up_address(4)], expected[up_address(1)] = -31, 5, -32
+    assert registers == expected
+
+
+def test_factor_of_two():
+    # a whole LSB on the falling step of group 3 is 16, not 8 or 32, and moves no other register
+    registers = calibration.solve(servoed(down={3: 1.0}))
+    assert registers[down_address(3)] == 16
+    assert sum(abs(value) for value in registers) == 16
+
+
+def test_swapped_sign():
+    # a rising step of group 5 that is 0.25 LSB long reads +4 in its own register, not in the falling one
+    registers = calibration.solve(servoed(up={5: 0.25}))
+    assert registers[up_address(5)] == 4
+    assert registers[down_address(5)] == 0
+    registers = calibration.solve(servoed(down={5: 0.25}))
+    assert registers[down_address(5)] == 4
+    assert registers[up_address(5)] == 0
+
+
+def test_any_full_rank_set_solves():
+    transitions = servoed(offset=0.5, up={0: 0.25}, codes=range(1, 256))
+    registers = calibration.solve(transitions)
+    assert registers[0] == 8 and registers[up_address(0)] == 4
+
+
+def test_value_out_of_its_width_fails():
+    with pytest.raises(CalibrationError):
+        calibration.solve(servoed(down={4: 2.0}))
+    with pytest.raises(CalibrationError):
+        calibration.solve(servoed(offset=8.0))
+
+
+def test_rank_deficient_set_fails():
+    # the upper half alone never switches group 6 down, so 128 codes still leave a step unsolved
+    with pytest.raises(CalibrationError):
+        calibration.solve(servoed(codes=range(128, 256)))
+    with pytest.raises(CalibrationError):
+        calibration.solve(servoed(codes=[code for code in CHOSEN_CODES if code != 64]))
+
+
+def test_missing_transition_fails():
+    transitions = servoed()
+    del transitions[136]
+    with pytest.raises(CalibrationError):
+        calibration.solve(transitions)
+
+
+@pytest.mark.parametrize("level", [math.nan, math.inf, "0.5", None, True])
+def test_garbled_transition_fails(level):
+    transitions = servoed()
+    transitions[160] = level
+    with pytest.raises(CalibrationError):
+        calibration.solve(transitions)
+
+
+@pytest.mark.parametrize("code", [0, 256, "128", 12.0])
+def test_garbled_code_fails(code):
+    transitions = servoed()
+    transitions[code] = 0.0
+    with pytest.raises(CalibrationError):
+        calibration.solve(transitions)
+
+
+def test_reset_values_give_sixteen_times_the_code_plus_eight():
+    assert calibration.calibrated_codes([0] * 15) == [16 * code + 8 for code in range(256)]
+
+
+def test_estimate_sits_at_bin_centre_of_unit_bins():
+    # a long rising step of group 6 widens code 128 to 1.5 LSB, whose estimate stays at T(129) - 1/2
+    steps = calibration.ideal_steps()
+    steps[0] = 0.5
+    steps[up_address(6)] += 0.5
+    transitions = {code: calibration.transition(code, steps) for code in range(1, 256)}
+    registers = calibration.solve({code: transitions[code] for code in CHOSEN_CODES})
+    errors = calibration.centre_errors(calibration.calibrated_codes(registers), transitions)
+    assert errors.pop(128) == pytest.approx(0.25)
+    assert max(abs(error) for error in errors.values()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_raw_estimate_shows_the_offset():
+    transitions = servoed(offset=0.375, codes=range(1, 256))
+    errors = calibration.centre_errors(calibration.calibrated_codes([0] * 15), transitions)
+    assert all(error == pytest.approx(-0.375) for error in errors.values())
+    inl = calibration.reported_inl(calibration.calibrated_codes([0] * 15), transitions)
+    assert max(abs(value) for value in inl.values()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_estimate_saturates():
+    registers = [0] * 15
+    registers[0] = 127
+    for group in range(7):
+        registers[up_address(group)] = 31
+    assert calibration.calibrated_code(255, registers) == 4095
+    registers = [0] * 15
+    registers[0] = -128
+    for group in range(7):
+        registers[down_address(group)] = 31
+    assert calibration.calibrated_code(0, registers) == 0
+
+
+def test_register_words_are_twos_complement():
+    registers = [-1] + [-32] + [0] * 12 + [31]
+    words = calibration.register_words(registers)
+    assert words[0] == 0xFF and words[1] == 0x20 and words[14] == 0x1F
