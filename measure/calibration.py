@@ -89,16 +89,29 @@ def width(address):
     return OFFSET_BITS if address == 0 else STEP_BITS
 
 
+def estimate_rows():
+    """Coefficients of each register in the estimate of every pair of codes that differ in bit 0 only."""
+    return np.array([design_row(2 * pattern + 1) for pattern in range(CODES // 2)])
+
+
 def registers_from_steps(steps):
-    """Register values in 1/16 LSB: the offset, and each step's deviation from its binary weight."""
-    values = []
-    for address, (step, ideal) in enumerate(zip(steps, ideal_steps())):
-        value = math.floor((step - ideal) * RESOLUTION + 0.5)
+    """Register values in 1/16 LSB: the offset, and each step's deviation from its binary weight.
+
+    Each value is its deviation rounded down or up. Rounded one at a time, the errors of the eight
+    registers that a code sums can add to a quarter of an LSB, so the 2^15 choices are tried and the
+    one whose estimates stray least from the unrounded ones is kept. Deviations that are already
+    whole steps come back unchanged."""
+    deviations = (np.array(steps) - np.array(ideal_steps())) * RESOLUTION
+    low = np.floor(deviations + 1e-9)
+    choices = (np.arange(2 ** REGISTERS)[:, None] >> np.arange(REGISTERS)) & 1
+    residues = (low + choices - deviations) @ estimate_rows().T
+    best = int(np.argmin(np.abs(residues).max(axis=1)))
+    values = [int(value) for value in low + choices[best]]
+    for address, value in enumerate(values):
         limit = 2 ** (width(address) - 1)
         if not -limit <= value < limit:
             raise CalibrationError(f"register {address} needs {value}/16 LSB, outside its "
                                    f"{width(address)} signed bits")
-        values.append(value)
     return values
 
 

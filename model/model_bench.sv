@@ -1,4 +1,4 @@
-// Model runs: coherent sine, slow ramp, tester-mode servo and the eight DC inputs.
+// Model runs: coherent sine, slow ramp, tester-mode servo, the eight DC inputs and the calibration writes.
 
 `timescale 1ns / 1ps
 
@@ -99,11 +99,27 @@ module model_bench;
     $fclose(file);
   endtask
 
+  // CALIBRATED CODES
+  // cal_valid comes one cycle after valid, while data still holds the same frame's code.
+  logic cal_on = 1'b0;
+  int cal_of_code [256];
+  always @(negedge clk) begin
+    #1;
+    if (cal_on && cal_valid) begin
+      if (cal_of_code[data] >= 0 && cal_of_code[data] != cal_code)
+        $fatal(1, "model_bench: code %0d gave cal_code %0d and %0d", data, cal_of_code[data], cal_code);
+      cal_of_code[data] = cal_code;
+    end
+  end
+
   task automatic run_ramp();
     int steps, code;
     steps = $rtoi((RAMP_STOP - RAMP_START) / LSB * RAMP_STEPS);
     file = $fopen({out, "/ramp_codes.txt"}, "w");
     $fdisplay(file, "start %.9e step %.9e", RAMP_START, LSB / RAMP_STEPS);
+    foreach (cal_of_code[index])
+      cal_of_code[index] = -1;
+    cal_on = 1'b1;
     next_frame();
     vin = RAMP_START;
     for (int n = 1; n <= steps; n++) begin
@@ -116,6 +132,43 @@ module model_bench;
     expect_code(code);
     $fdisplay(file, "%0d", code);
     $fclose(file);
+    next_frame();
+    cal_on = 1'b0;
+
+    file = $fopen({out, "/cal_codes.txt"}, "w");
+    foreach (cal_of_code[index])
+      if (cal_of_code[index] >= 0)
+        $fdisplay(file, "%0d %0d", index, cal_of_code[index]);
+    $fclose(file);
+  endtask
+
+  // CALIBRATION WRITES
+  // One register a cycle, from a file of address and cal_wdata pairs. The port is set in the low
+  // phase and taken at the next falling edge, which also closes the bank's enable latch.
+  task automatic write_registers(string path);
+    integer values, count;
+    int address, word;
+    values = $fopen(path, "r");
+    if (values == 0)
+      $fatal(1, "model_bench: cannot open %s", path);
+    @(negedge clk);
+    while (!$feof(values)) begin
+      count = $fscanf(values, "%d %d\n", address, word);
+      if (count != 2)
+        break;
+      #2;
+      cal_we    = 1'b1;
+      cal_addr  = 4'(address);
+      cal_wdata = 12'(word);
+      @(negedge clk);
+    end
+    $fclose(values);
+    #2;
+    cal_we    = 1'b0;
+    cal_addr  = '0;
+    cal_wdata = '0;
+    // The frame that saw a write reports no cal_valid, so the next one starts clean.
+    next_frame();
   endtask
 
   // Icarus crashes on a queue passed to a task, so the codes are the module's own.
@@ -178,11 +231,15 @@ module model_bench;
 
   // MAIN
   initial begin
-    string servo;
+    string servo, registers;
     if (!$value$plusargs("out=%s", out))
       out = ".";
+    boot = $test$plusargs("boot");
     #55 rst_n = 1'b1;
     next_frame();
+
+    if ($value$plusargs("calibration=%s", registers))
+      write_registers(registers);
 
     if ($test$plusargs("sine"))
       run_sine();

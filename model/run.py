@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from measure import calibration
 from measure.linearity import end_point_linearity, largest, ramp_transitions, read_ramp, read_servo
 from measure.records import RecordError
 from measure.servo import read_transitions
@@ -19,19 +20,20 @@ AGREEMENT_CODES = [64, 128, 192]
 SERVO_WINDOW = 16  # LSB either side of the ideal transition that model_bench.sv searches
 
 
-def run_model(folder, parameters, arguments):
-    """Compile the model from source and run it with the given parameters and runs."""
+def run_model(folder, parameters, arguments, log="model.log"):
+    """Run the model with the given parameters and runs, compiled from source on its first run in folder."""
     write_parameters(parameters, folder / "parameters.txt")
     image = folder / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in SOURCES],
-                   check=True)
+    if not image.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in SOURCES],
+                       check=True)
     seed = os.environ.get("SIGNOFF_SEED") or "1"
-    with open(folder / "model.log", "w") as log:
+    with open(folder / log, "w") as output:
         result = subprocess.run(["vvp", "-n", str(image), f"+out={folder}", f"+parameters={folder / 'parameters.txt'}",
                                  f"+seed={seed}", f"+servo_window_lsb={SERVO_WINDOW}"] + arguments,
-                                stdout=log, stderr=subprocess.STDOUT)
+                                stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise RecordError(f"the model stopped with {result.returncode} (see {folder / 'model.log'})")
+        raise RecordError(f"the model stopped with {result.returncode} (see {folder / log})")
 
 
 def print_parameters(parameters):
@@ -50,16 +52,70 @@ def window_edges(servo):
     return sum(1 for code, level in servo.items() if abs(level / LSB - (code - 128)) > SERVO_WINDOW - 1 / 64)
 
 
-# MODEL BENCH
-def model(folder):
-    parameters = extract(folder)
-    print_parameters(parameters)
-    run_model(folder, parameters, ["+sine", "+ramp", "+servo=all", "+dc"])
-
+def print_sine(folder):
     codes = [int(line) for line in (folder / "sine_codes.txt").read_text().split()]
     figures = sine_figures(codes, SINE_BIN)
     for name in ("enob", "sndr_db", "sfdr_dbc"):
         print(f"{name} = {figures[name]:.4f}")
+
+
+def read_cal_codes(path):
+    """{code: cal_code} that the ramp read for each code."""
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    codes = {}
+    for number, line in enumerate(path.read_text().split("\n"), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            code, value = (int(word) for word in words)
+        except ValueError:
+            raise RecordError(f"{path}:{number}: expected a code and its cal_code") from None
+        if not 0 <= code < calibration.CODES or not 0 <= value < calibration.CODES * calibration.RESOLUTION:
+            raise RecordError(f"{path}:{number}: code or cal_code out of range")
+        codes[code] = value
+    return codes
+
+
+def calibration_figures(transitions, registers, read):
+    """Centre errors with and without calibration and the calibrated INL, from the control's cal_code.
+
+    Codes 0 and 255 are left out, because their bins are open and have no centre."""
+    missing = [code for code in range(1, calibration.CODES - 1) if code not in read]
+    if missing:
+        raise RecordError(f"the calibrated ramp never read codes {missing}")
+    formula = calibration.calibrated_codes(registers)
+    estimates = [read.get(code, formula[code]) for code in range(calibration.CODES)]
+    raw = calibration.calibrated_codes([0] * calibration.REGISTERS)
+    return {
+        "cal_centre_error_lsb": abs(largest(calibration.centre_errors(estimates, transitions).values())),
+        "raw_centre_error_lsb": abs(largest(calibration.centre_errors(raw, transitions).values())),
+        "cal_inl_lsb": abs(largest(calibration.reported_inl(estimates, transitions).values())),
+        "cal_formula_mismatches": sum(1 for code in read if read[code] != formula[code]),
+    }
+
+
+# MODEL BENCH
+# The servo comes first, because the calibration is solved from it and written before the ramp.
+# The registers change only cal_code, so the same ramp gives the raw linearity.
+def model(folder):
+    parameters = extract(folder)
+    print_parameters(parameters)
+    run_model(folder, parameters, ["+sine", "+servo=all", "+dc"])
+    print_sine(folder)
+
+    servo = read_servo(folder / "servo.txt")
+    if sorted(servo) != list(range(1, 256)):
+        raise RecordError("servo record does not hold every code 1..255")
+    edges = window_edges(servo)
+    if edges:
+        raise RecordError(f"{edges} servo estimates sit on the edge of their window")
+    transitions = {code: level / LSB for code, level in servo.items()}
+    registers = calibration.solve({code: transitions[code] for code in calibration.CHOSEN_CODES})
+    words = calibration.register_words(registers)
+    (folder / "calibration.txt").write_text("".join(f"{address} {word}\n" for address, word in enumerate(words)))
+    run_model(folder, parameters, [f"+calibration={folder / 'calibration.txt'}", "+ramp"], log="calibrated.log")
 
     ramp = ramp_transitions(*read_ramp(folder / "ramp_codes.txt"))
     dnl, inl = end_point_linearity(ramp)
@@ -68,12 +124,9 @@ def model(folder):
     (folder / "linearity.txt").write_text("".join(f"{code} {dnl.get(code, 0.0):.5f} {inl[code]:.5f}\n"
                                                   for code in sorted(inl)))
 
-    servo = read_servo(folder / "servo.txt")
-    if sorted(servo) != list(range(1, 256)):
-        raise RecordError("servo record does not hold every code 1..255")
     gaps = [(servo[code] - ramp[code]) / LSB for code in servo]
     print(f"servo_ramp_lsb = {abs(largest(gaps)):.4f}")
-    print(f"servo_at_window_edge = {window_edges(servo)}")
+    print(f"servo_at_window_edge = {edges}")
 
     errors = []
     for line in (folder / "dc_codes.txt").read_text().split("\n"):
@@ -83,6 +136,18 @@ def model(folder):
     if len(errors) != 8:
         raise RecordError(f"{len(errors)} DC conversions, 8 expected")
     print(f"dc_error_lsb = {max(abs(error) for error in errors)}")
+
+    figures = calibration_figures(transitions, registers, read_cal_codes(folder / "cal_codes.txt"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+# BOOTSTRAPPED MODEL BENCH
+def model_boot(folder):
+    parameters = extract(folder, boot=True)
+    print_parameters(parameters)
+    run_model(folder, parameters, ["+boot", "+sine"])
+    print_sine(folder)
 
 
 # AGREEMENT BENCH
@@ -116,12 +181,20 @@ def agreement(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["model", "agreement"])
+    parser.add_argument("--boot", action="store_true", help="sample with the bootstrapped switch")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or "")
     if not folder.is_dir():
         sys.exit("model: SIGNOFF_DIR is not a folder; run under signoff")
+    if args.boot and args.bench != "model":
+        sys.exit("model: --boot applies to the model bench only")
     try:
-        model(folder) if args.bench == "model" else agreement(folder)
+        if args.bench == "agreement":
+            agreement(folder)
+        elif args.boot:
+            model_boot(folder)
+        else:
+            model(folder)
     except (ExtractionError, RecordError, ValueError, subprocess.CalledProcessError) as error:
         sys.exit(f"model: {error}")
 

@@ -1,7 +1,9 @@
 import pytest
 
+from measure.calibration import calibrated_codes
+from measure.records import RecordError
 from model.extract import LSB, code_lines, ideal_step, least_squares
-from model.run import SERVO_WINDOW, window_edges
+from model.run import SERVO_WINDOW, calibration_figures, read_cal_codes, window_edges
 
 
 def test_window_edges_on_either_side():
@@ -27,3 +29,49 @@ def test_ideal_steps_have_the_conversion_signs():
 def test_least_squares_known_line():
     rows = [[1, x] for x in (0.0, 1.0, 2.0, 3.0)]
     assert least_squares(rows, [1.0, 3.0, 5.0, 7.0]) == pytest.approx([1.0, 2.0])
+
+
+def ideal_transitions(offset=0.0):
+    return {code: code - 128 + offset for code in range(1, 256)}
+
+
+def test_calibration_figures_of_an_ideal_converter():
+    registers = [0] * 15
+    read = dict(enumerate(calibrated_codes(registers)))
+    figures = calibration_figures(ideal_transitions(), registers, read)
+    assert figures["cal_centre_error_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["raw_centre_error_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["cal_inl_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["cal_formula_mismatches"] == 0
+
+
+def test_calibration_figures_take_the_control_values():
+    # an offset of 1/4 LSB, written as 4, centres every code; a control that reads 1/16 LSB high
+    # on code 40 shows in the error and in the mismatch count
+    registers = [4] + [0] * 14
+    read = dict(enumerate(calibrated_codes(registers)))
+    read[40] += 1
+    figures = calibration_figures(ideal_transitions(0.25), registers, read)
+    assert figures["cal_centre_error_lsb"] == pytest.approx(1 / 16)
+    assert figures["raw_centre_error_lsb"] == pytest.approx(0.25)
+    assert figures["cal_formula_mismatches"] == 1
+
+
+def test_calibration_figures_need_every_inner_code():
+    registers = [0] * 15
+    read = dict(enumerate(calibrated_codes(registers)))
+    del read[200]
+    with pytest.raises(RecordError):
+        calibration_figures(ideal_transitions(), registers, read)
+
+
+def test_cal_code_record(tmp_path):
+    path = tmp_path / "cal_codes.txt"
+    path.write_text("0 7\n1 23\n")
+    assert read_cal_codes(path) == {0: 7, 1: 23}
+    for text in ("0 7 9\n", "1 x\n", "256 8\n", "3 4096\n"):
+        path.write_text(text)
+        with pytest.raises(RecordError):
+            read_cal_codes(path)
+    with pytest.raises(RecordError):
+        read_cal_codes(tmp_path / "none.txt")
