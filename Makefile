@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cdac sample_switch track_timing preamp isolation_stage strongarm_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists generated control tester logic flow layout lvs unit signoff test sine datasheet layout_plot clean crossings offset100 wires sine_long
+.PHONY: all netlists generated control tester logic flow layout lvs unit signoff test sine datasheet layout_plot clean crossings offset100 wires sine_long calibrate
 all: generated netlists control tester layout lvs
 
 # NETLISTS
@@ -86,14 +86,14 @@ logic:
 # The agreement bench runs this tester beside the control. Icarus can host only one simulation in an
 # ngspice process, so the tester goes through Verilator. vlnggen names its library after a .v source,
 # so the SystemVerilog file is handed over through a .v link.
-tester: build/bench/agreement_tester.so
+tester: build/bench/agreement_tester.so build/bench/calibration_tester.so
 
-build/bench/agreement_tester.so: benches/agreement_tester.sv
-	@rm -rf build/bench/tester && mkdir -p build/bench/tester
-	ln -s $(abspath $<) build/bench/tester/agreement_tester.v
-	cd build/bench/tester && ngspice vlnggen -- --top-module agreement_tester agreement_tester.v > vlnggen.log 2>&1
-	@test -s build/bench/tester/agreement_tester.so || { tail -20 build/bench/tester/vlnggen.log; exit 1; }
-	mv build/bench/tester/agreement_tester.so $@
+build/bench/%_tester.so: benches/%_tester.sv
+	@rm -rf build/bench/$*_tester && mkdir -p build/bench/$*_tester
+	ln -s $(abspath $<) build/bench/$*_tester/$*_tester.v
+	cd build/bench/$*_tester && ngspice vlnggen -- --top-module $*_tester $*_tester.v > vlnggen.log 2>&1
+	@test -s build/bench/$*_tester/$*_tester.so || { tail -20 build/bench/$*_tester/vlnggen.log; exit 1; }
+	mv build/bench/$*_tester/$*_tester.so $@
 
 # CONTROL FLOW
 flow:
@@ -132,6 +132,18 @@ sine_long: all
 	        > build/sine_long/{}.log 2>&1; echo "{}: exit $$?"'
 	@for corner in $(SINE_LONG_CORNERS); do grep -h "^sine_long $$corner" build/sine_long/$$corner.log || echo "$$corner: no result"; done \
 	    | tee build/sine_long/summary.txt
+
+# CALIBRATION ON TRANSISTORS
+# The calibration procedure on the whole converter at three corners side by side, outside CI (about
+# CALIBRATE_MINUTES each). Each corner writes its own folder and its figures to the summary.
+CALIBRATE_CORNERS := tt ss_hot ff_cold
+calibrate: all
+	@mkdir -p build/calibrate
+	@for corner in $(CALIBRATE_CORNERS); do echo $$corner; done | \
+	    xargs -P 3 -I{} sh -c 'signoff sim sweeps/calibration.toml calibrate --corner {} --samples 0 --out build/calibrate/{} \
+	        > build/calibrate/{}.log 2>&1; echo "{}: exit $$?"'
+	@for corner in $(CALIBRATE_CORNERS); do grep -h "^calibrate $$corner" build/calibrate/$$corner.log || echo "$$corner: no result"; done \
+	    | tee build/calibrate/summary.txt
 
 clean:
 	rm -rf build

@@ -10,8 +10,11 @@ OFFSET_BITS = 8
 STEP_BITS = 6
 REGISTERS = 1 + 2 * GROUPS      # offset, then the falling steps, then the rising steps
 
-# Midscale and the codes whose lowest set bit selects each group in both directions.
-CHOSEN_CODES = [128, 64, 192] + [128 + 2 ** group for group in range(6)] + [128 - 2 ** group for group in range(6)]
+# Midscale, then the codes whose lowest set bit selects each group in both directions, next to
+# midscale and at both ends of the range. The end codes hold the fit where the sampled value bends
+# away from a line, which midscale codes alone leave to extrapolation.
+CHOSEN_CODES = ([128, 64, 192] + [128 + sign * 2 ** group for group in range(6) for sign in (-1, 1)]
+                + [code for group in range(6) for code in (2 ** group, 256 - 2 ** group)])
 
 
 class CalibrationError(ValueError):
@@ -90,23 +93,34 @@ def width(address):
 
 
 def estimate_rows():
-    """Coefficients of each register in the estimate of every pair of codes that differ in bit 0 only."""
-    return np.array([design_row(2 * pattern + 1) for pattern in range(CODES // 2)])
+    """Coefficients of the registers in the estimate of every code, in 1/16 LSB."""
+    return np.array([design_row(code | 1) for code in range(CODES)])
+
+
+def estimate_offsets():
+    """The estimate of every code with all registers at zero, in LSB on the 0..256 scale."""
+    return np.array([code + 0.5 for code in range(CODES)])
 
 
 def registers_from_steps(steps):
     """Register values in 1/16 LSB: the offset, and each step's deviation from its binary weight.
 
-    Each value is its deviation rounded down or up. Rounded one at a time, the errors of the eight
-    registers that a code sums can add to a quarter of an LSB, so the 2^15 choices are tried and the
-    one whose estimates stray least from the unrounded ones is kept. Deviations that are already
-    whole steps come back unchanged."""
+    Each value is its fitted deviation rounded down or up. Rounded one at a time, the errors of the
+    eight registers that a code sums can add to a quarter of an LSB, so the 2^15 choices are tried
+    and the one that puts the estimates of codes 1 to 254 nearest to the bin centres of the fit is
+    kept."""
+    fitted = [transition(code, steps) for code in range(1, CODES)]
+    centres = np.array([(low + high) / 2 + CODES // 2 for low, high in zip(fitted, fitted[1:])])
     deviations = (np.array(steps) - np.array(ideal_steps())) * RESOLUTION
     low = np.floor(deviations + 1e-9)
     choices = (np.arange(2 ** REGISTERS)[:, None] >> np.arange(REGISTERS)) & 1
-    residues = (low + choices - deviations) @ estimate_rows().T
-    best = int(np.argmin(np.abs(residues).max(axis=1)))
-    values = [int(value) for value in low + choices[best]]
+    rows = estimate_rows()[1:CODES - 1]
+    worst = np.zeros(len(choices))
+    for start in range(0, len(choices), 4096):
+        chunk = low + choices[start:start + 4096]
+        estimates = chunk @ rows.T / RESOLUTION + estimate_offsets()[1:CODES - 1]
+        worst[start:start + 4096] = np.abs(estimates - centres).max(axis=1)
+    values = [int(value) for value in low + choices[int(np.argmin(worst))]]
     for address, value in enumerate(values):
         limit = 2 ** (width(address) - 1)
         if not -limit <= value < limit:
@@ -115,9 +129,13 @@ def registers_from_steps(steps):
     return values
 
 
-def solve(transitions):
-    """The 15 register values, in address order, from servoed transitions in LSB."""
-    return registers_from_steps(fit_steps(transitions))
+def solve(transitions, codes=CHOSEN_CODES):
+    """The 15 register values, in address order, from the servoed transitions of codes in LSB."""
+    levels = checked(transitions)
+    missing = [code for code in codes if code not in levels]
+    if missing:
+        raise CalibrationError(f"no transition for codes {missing}")
+    return registers_from_steps(fit_steps({code: levels[code] for code in codes}))
 
 
 def register_words(registers):

@@ -28,35 +28,40 @@ def test_ideal_weights_give_zeros():
 
 def test_known_errors_come_back_exactly():
     transitions = servoed(offset=-0.75, down={6: 1.25, 2: -0.5, 0: 0.0625}, up={6: -1.9375, 4: 0.3125, 1: -2.0})
-    registers = calibration.solve(transitions)
-    expected = [0] * 15
-    expected[0] = -12
-    expected[down_address(6)], expected[down_address(2)], expected[down_address(0)] = 20, -8, 1
-    expected[up_address(6)], expected[up_address(4)], expected[up_address(1)] = -31, 5, -32
-    assert registers == expected
+    expected = calibration.ideal_steps()
+    expected[0] = -0.75
+    expected[down_address(6)] += 1.25
+    expected[down_address(2)] -= 0.5
+    expected[down_address(0)] += 0.0625
+    expected[up_address(6)] -= 1.9375
+    expected[up_address(4)] += 0.3125
+    expected[up_address(1)] -= 2.0
+    assert calibration.fit_steps(transitions) == pytest.approx(expected, abs=1e-9)
+    assert calibration.solve(servoed(offset=-0.75)) == [-12] + [0] * 14
 
 
 def test_factor_of_two():
-    # a whole LSB on the falling step of group 3 is 16, not 8 or 32, and moves no other register
-    registers = calibration.solve(servoed(down={3: 1.0}))
-    assert registers[down_address(3)] == 16
-    assert sum(abs(value) for value in registers) == 16
+    # an eighth of an LSB on the falling step of group 3 is 2, not 1 or 4, and moves no other register
+    registers = calibration.solve(servoed(down={3: 0.125}))
+    assert registers[down_address(3)] == 2
+    assert sum(abs(value) for value in registers) == 2
+    assert calibration.fit_steps(servoed(down={3: 1.0}))[down_address(3)] == pytest.approx(9.0)
 
 
 def test_swapped_sign():
-    # a rising step of group 5 that is 0.25 LSB long reads +4 in its own register, not in the falling one
-    registers = calibration.solve(servoed(up={5: 0.25}))
-    assert registers[up_address(5)] == 4
+    # a rising step of group 5 that is 1/8 LSB long reads +2 in its own register, not in the falling one
+    registers = calibration.solve(servoed(up={5: 0.125}))
+    assert registers[up_address(5)] == 2
     assert registers[down_address(5)] == 0
-    registers = calibration.solve(servoed(down={5: 0.25}))
-    assert registers[down_address(5)] == 4
+    registers = calibration.solve(servoed(down={5: -0.125}))
+    assert registers[down_address(5)] == -2
     assert registers[up_address(5)] == 0
 
 
 def test_any_full_rank_set_solves():
-    transitions = servoed(offset=0.5, up={0: 0.25}, codes=range(1, 256))
-    registers = calibration.solve(transitions)
-    assert registers[0] == 8 and registers[up_address(0)] == 4
+    transitions = servoed(offset=0.5, up={0: 0.125}, codes=range(1, 256))
+    registers = calibration.solve(transitions, codes=range(1, 256))
+    assert registers[0] == 8 and registers[up_address(0)] == 2
 
 
 def test_value_out_of_its_width_fails():
@@ -69,9 +74,10 @@ def test_value_out_of_its_width_fails():
 def test_rank_deficient_set_fails():
     # the upper half alone never switches group 6 down, so 128 codes still leave a step unsolved
     with pytest.raises(CalibrationError):
-        calibration.solve(servoed(codes=range(128, 256)))
+        calibration.solve(servoed(codes=range(128, 256)), codes=range(128, 256))
+    midscale = [128, 192] + [128 + sign * 2 ** group for group in range(6) for sign in (-1, 1)]
     with pytest.raises(CalibrationError):
-        calibration.solve(servoed(codes=[code for code in CHOSEN_CODES if code != 64]))
+        calibration.solve(servoed(codes=midscale), codes=midscale)
 
 
 def test_missing_transition_fails():
@@ -101,16 +107,24 @@ def test_reset_values_give_sixteen_times_the_code_plus_eight():
     assert calibration.calibrated_codes([0] * 15) == [16 * code + 8 for code in range(256)]
 
 
-def test_estimate_sits_at_bin_centre_of_unit_bins():
-    # a long rising step of group 6 widens code 128 to 1.5 LSB, whose estimate stays at T(129) - 1/2
+def test_estimate_sits_at_bin_centre():
     steps = calibration.ideal_steps()
     steps[0] = 0.5
+    transitions = {code: calibration.transition(code, steps) for code in range(1, 256)}
+    registers = calibration.solve({code: transitions[code] for code in CHOSEN_CODES})
+    errors = calibration.centre_errors(calibration.calibrated_codes(registers), transitions)
+    assert max(abs(error) for error in errors.values()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wide_bin_error_is_shared():
+    # a long rising step of group 6 widens code 128 to 1.5 LSB; with its registers set to the steps
+    # the estimate stays at T(129) - 1/2, a quarter LSB off, and the rounding halves that
+    steps = calibration.ideal_steps()
     steps[up_address(6)] += 0.5
     transitions = {code: calibration.transition(code, steps) for code in range(1, 256)}
     registers = calibration.solve({code: transitions[code] for code in CHOSEN_CODES})
     errors = calibration.centre_errors(calibration.calibrated_codes(registers), transitions)
-    assert errors.pop(128) == pytest.approx(0.25)
-    assert max(abs(error) for error in errors.values()) == pytest.approx(0.0, abs=1e-9)
+    assert max(abs(error) for error in errors.values()) <= 0.125 + 1e-9
 
 
 def test_raw_estimate_shows_the_offset():
@@ -138,3 +152,12 @@ def test_register_words_are_twos_complement():
     registers = [-1] + [-32] + [0] * 12 + [31]
     words = calibration.register_words(registers)
     assert words[0] == 0xFF and words[1] == 0x20 and words[14] == 0x1F
+
+
+def test_rounding_keeps_every_estimate_near_its_centre():
+    # every step 0.47/16 LSB long: rounded one at a time, the estimates of the top codes sit 0.22 LSB low
+    steps = [value + 0.47 / 16 for value in calibration.ideal_steps()]
+    transitions = {code: calibration.transition(code, steps) for code in range(1, 256)}
+    errors = calibration.centre_errors(calibration.calibrated_codes(calibration.registers_from_steps(steps)),
+                                       transitions)
+    assert max(abs(error) for error in errors.values()) <= 1 / 16
