@@ -134,16 +134,18 @@ sine_long: all
 	    | tee build/sine_long/summary.txt
 
 # CALIBRATION ON TRANSISTORS
-# The calibration procedure on the whole converter at three corners side by side, outside CI (about
-# CALIBRATE_MINUTES each). Each corner writes its own folder and its figures to the summary.
+# The calibration procedure on the whole converter at three corners side by side, outside CI. The
+# whole procedure servos 39 codes, 78 us of simulated time, and ngspice covers about 0.6 us a minute
+# here, so a corner takes over two hours; CALIBRATE_BENCH=calibrate_midscale takes about 50 minutes.
 CALIBRATE_CORNERS := tt ss_hot ff_cold
+CALIBRATE_BENCH ?= calibrate
 calibrate: all
 	@mkdir -p build/calibrate
 	@for corner in $(CALIBRATE_CORNERS); do echo $$corner; done | \
-	    xargs -P 3 -I{} sh -c 'signoff sim sweeps/calibration.toml calibrate --corner {} --samples 0 --out build/calibrate/{} \
-	        > build/calibrate/{}.log 2>&1; echo "{}: exit $$?"'
-	@for corner in $(CALIBRATE_CORNERS); do grep -h "^calibrate $$corner" build/calibrate/$$corner.log || echo "$$corner: no result"; done \
-	    | tee build/calibrate/summary.txt
+	    xargs -P 3 -I{} sh -c 'signoff sim sweeps/calibration.toml $(CALIBRATE_BENCH) --corner {} --samples 0 \
+	        --out build/calibrate/$(CALIBRATE_BENCH).{} > build/calibrate/$(CALIBRATE_BENCH).{}.log 2>&1; echo "{}: exit $$?"'
+	@for corner in $(CALIBRATE_CORNERS); do grep -h "^$(CALIBRATE_BENCH) $$corner" build/calibrate/$(CALIBRATE_BENCH).$$corner.log \
+	    || echo "$$corner: no result"; done | tee build/calibrate/$(CALIBRATE_BENCH).summary.txt
 
 clean:
 	rm -rf build

@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -16,10 +17,24 @@ SERVO_START = 251e-9      # first tester frame's tracking start
 REPORT = 9 * FRAME + 150e-9  # from a code's first frame to the read of its estimate
 HOLDING = 0.5
 
-# DC inputs of the dc bench, in its order. Codes 0 and 255 have open bins and no centre.
-DC_CODES = [0, 255, 5, 250, 37, 201, 101, 150]
-INNER = [code for code in DC_CODES if 0 < code < 255]
-SERVO_CODES = list(dict.fromkeys(calibration.CHOSEN_CODES + [code + step for code in INNER for step in (0, 1)]))
+# PROCEDURES
+# The whole procedure fits the chosen codes and converts the dc bench's eight inputs, whose codes'
+# transitions it servos as well. The midscale one fits the 15 codes next to midscale alone and
+# converts the centres of the four codes whose transitions are among them, in about 40% of the time.
+# Codes 0 and 255 have open bins and no centre, so they are converted but not compared.
+MIDSCALE_CODES = [128, 64, 192] + [128 + sign * 2 ** group for group in range(6) for sign in (-1, 1)]
+PROCEDURES = {
+    "whole": (calibration.CHOSEN_CODES, [0, 255, 5, 250, 37, 201, 101, 150]),
+    "midscale": (MIDSCALE_CODES, [0, 255, 126, 129, 127, 128]),
+}
+
+
+def inner(dc_codes):
+    return [code for code in dc_codes if 0 < code < 255]
+
+
+def servo_codes(fit_codes, dc_codes):
+    return list(dict.fromkeys(fit_codes + [code + step for code in inner(dc_codes) for step in (0, 1)]))
 
 # DC deck timing: the port is written one register a cycle after reset, and the levels start two
 # frames later, so that no DC frame sees a write.
@@ -38,16 +53,16 @@ DATA = [f"v(d{bit})" for bit in range(BITS - 1, -1, -1)]
 
 
 # SERVO
-def servo(folder, header, netlist):
+def servo(folder, header, netlist, codes):
     (folder / "servo").mkdir(parents=True, exist_ok=True)
-    (folder / "servo" / "calibration_codes.hex").write_text("".join(f"{code:02x}\n" for code in SERVO_CODES))
-    text = (ROOT / "benches" / "calibration_servo.sp").read_text().replace("$CODES", str(len(SERVO_CODES)))
+    (folder / "servo" / "calibration_codes.hex").write_text("".join(f"{code:02x}\n" for code in codes))
+    text = (ROOT / "benches" / "calibration_servo.sp").read_text().replace("$CODES", str(len(codes)))
     run_deck("servo", prepare(text, header, netlist, folder), folder)
 
     columns = read_columns(folder / "servo" / "calibration_servo.txt", ["v(input_lsb)", "v(holding)"])
     times = columns["time"]
     transitions = {}
-    for index, code in enumerate(SERVO_CODES):
+    for index, code in enumerate(codes):
         at = SERVO_START + index * 10 * FRAME + REPORT
         if value_at(times, columns["v(holding)"], at) < HOLDING:
             raise RecordError(f"the input held no estimate when code {code} was read")
@@ -83,8 +98,8 @@ def port_sources(words):
     return lines
 
 
-def dc_deck(words):
-    inputs = [(code - 127.5) * LSB for code in DC_CODES]
+def dc_deck(words, dc_codes):
+    inputs = [(code - 127.5) * LSB for code in dc_codes]
     points_p, points_n = [], []
     for index, level in enumerate(inputs):
         start = 0.0 if index == 0 else DC_START + index * FRAME
@@ -94,7 +109,7 @@ def dc_deck(words):
     stop = DC_START + (len(inputs) + 1) * FRAME + 40e-9
     saved = " ".join(DATA + ["v(valid)"] + CAL_CODE + ["v(cal_valid)", "v(vinp_s)", "v(vinn_s)"])
     return "\n".join([
-        "Hokan-Monitor calibration_dc: register writes, then the eight DC inputs with cal_code",
+        "Hokan-Monitor calibration_dc: register writes, then DC inputs read with cal_code",
         ".include netlist/wires.spice",
         ".include netlist/comparator.spice",
         ".include netlist/control_cosim.spice",
@@ -147,7 +162,7 @@ def word_at(columns, names, t, vdd):
     return value
 
 
-def conversions(path, vdd):
+def conversions(path, vdd, count):
     """(input in LSB, code, cal_code) of each conversion whose source held still while it tracked."""
     columns = read_columns(path, DATA + ["v(valid)"] + CAL_CODE + ["v(cal_valid)", "v(vinp_s)", "v(vinn_s)"])
     times = columns["time"]
@@ -157,7 +172,7 @@ def conversions(path, vdd):
     for edge in rising_edges(times, columns["v(valid)"], vdd / 2):
         sample = edge - SAMPLE_TO_VALID
         start = sample - TRACK + GUARD
-        if not DC_START <= start < DC_START + len(DC_CODES) * FRAME or edge + CAL_DELAY + SETTLED > times[-1]:
+        if not DC_START <= start < DC_START + count * FRAME or edge + CAL_DELAY + SETTLED > times[-1]:
             continue
         held = value_at(times, source, sample - GUARD)
         if abs(value_at(times, source, start) - held) > 0.01:
@@ -172,6 +187,10 @@ def conversions(path, vdd):
 
 # BENCH
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("procedure", choices=sorted(PROCEDURES), nargs="?", default="whole")
+    fit_codes, dc_codes = PROCEDURES[parser.parse_args().procedure]
+    codes = servo_codes(fit_codes, dc_codes)
     header = signoff_file("SIGNOFF_HEADER")
     netlist = signoff_file("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR") or "")
@@ -179,29 +198,29 @@ def main():
     if not folder.is_dir() or not vdd > 0:
         raise ExtractionError("SIGNOFF_DIR and SIGNOFF_VDD must be set; run under signoff")
 
-    transitions = servo(folder, header, netlist)
-    registers = calibration.solve({code: transitions[code] for code in calibration.CHOSEN_CODES})
+    transitions = servo(folder, header, netlist, codes)
+    registers = calibration.solve(transitions, codes=fit_codes)
     words = calibration.register_words(registers)
     (folder / "calibration.txt").write_text("".join(f"{address} {word}\n" for address, word in enumerate(words)))
-    for code in SERVO_CODES:
+    for code in codes:
         print(f"t{code}_lsb = {transitions[code]:.4f}")
     for address, value in enumerate(registers):
         print(f"register{address} = {value}")
 
-    run_deck("dc", prepare(dc_deck(words), header, netlist, folder), folder)
-    results = conversions(folder / "dc" / "calibration_dc.txt", vdd)
-    if len(results) != len(DC_CODES):
-        raise RecordError(f"{len(results)} DC conversions with a steady input, {len(DC_CODES)} expected")
+    run_deck("dc", prepare(dc_deck(words, dc_codes), header, netlist, folder), folder)
+    results = conversions(folder / "dc" / "calibration_dc.txt", vdd, len(dc_codes))
+    if len(results) != len(dc_codes):
+        raise RecordError(f"{len(results)} DC conversions with a steady input, {len(dc_codes)} expected")
 
     # An input is compared only if it fell in the code whose two transitions were servoed.
     estimates = calibration.calibrated_codes(registers)
     errors, raw_errors, skipped, mismatches = [], [], 0, 0
-    for index, ((held, code, cal_code), nominal) in enumerate(zip(results, DC_CODES)):
+    for index, ((held, code, cal_code), nominal) in enumerate(zip(results, dc_codes)):
         print(f"input{index}_lsb = {held:.4f}")
         print(f"code{index} = {code}")
         print(f"cal{index}_lsb = {cal_code / calibration.RESOLUTION:.4f}")
         mismatches += cal_code != estimates[code]
-        if nominal not in INNER:
+        if not 0 < nominal < 255:
             continue
         if code != nominal:
             skipped += 1
