@@ -136,7 +136,7 @@ sine_long: all
 # CALIBRATION ON TRANSISTORS
 # The calibration procedure on the whole converter at three corners side by side, outside CI. The
 # whole procedure servos 39 codes, 78 us of simulated time, and ngspice covers about 0.6 us a minute
-# here, so a corner takes over two hours; CALIBRATE_BENCH=calibrate_midscale takes about 50 minutes.
+# here, so a corner takes over two hours; CALIBRATE_BENCH=calibrate_midscale takes about 40 minutes.
 CALIBRATE_CORNERS := tt ss_hot ff_cold
 CALIBRATE_BENCH ?= calibrate
 calibrate: all

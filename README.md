@@ -130,8 +130,10 @@ whole on each configuration in signoff/, the converter's beside the others):
 `make layout_plot` draws every drawn block and the core. `make wires` extracts the leaves and the
 core and writes netlist/wires.spice again. `make crossings` runs each block's shortest bench at the
 crossing corners of sweeps/crossings.toml, `make sine_long` runs the transistor sine over 256
-conversions at tt, ss_hot and ff_cold (about 40 minutes each, side by side), and `make offset100`
-runs the offset bench over 100 mismatch samples; none of these is part of CI. `make logic` runs the
+conversions at tt, ss_hot and ff_cold (about 40 minutes each, side by side), `make calibrate` runs
+the capacitor-weight calibration on transistors at the same three corners (over two hours each;
+`CALIBRATE_BENCH=calibrate_midscale` takes about 40 minutes), and `make offset100` runs the offset
+bench over 100 mismatch samples; none of these is part of CI. `make logic` runs the
 control's self-checking bench around the model and its reset test in Icarus (a second), as the
 `logic` bench of signoff/hokan.toml does, and `make flow` takes the control through the stock
 OpenROAD flow into build/flow (about 2 minutes).

@@ -699,3 +699,58 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
 - Seen: the first sampling switch wiring put 11 fF on its top-plate node, 6.8 fF of it to vin. Cause:
   3 um met2 buses across the middle of the fingers. Fix: the fingers are fed from opposite ends by
   0.8 um bars, 9.2 fF in all, of which about 7.7 fF is the generator's own strip geometry.
+
+## Calibration on the model
+
+- Seen: with the 15 codes of the plan (midscale, 64, 192 and 128 +- 2^g), the first model runs read
+  `cal_centre_error` 0.165 LSB at tt, 0.112 at ss_hot, 0.152 at ss_cold and 0.16 to 0.22 at ff_cold
+  (`signoff sim signoff/hokan.toml model --corner CORNER --samples 0`), against 1/8 LSB. At tt that
+  was worse than the raw code (0.128 LSB).
+- Cause 1: the sampled value bends away from a line towards both ends of the range (cubic term of
+  the switch, 0.0024/V^2 at tt, about 0.1 LSB at full scale). Steps fitted to codes next to midscale
+  extrapolate that bend, so the fit left T(1) 0.13 LSB (tt) to 0.16 LSB (ff_cold) off, and the codes
+  near both ends carried the worst errors.
+- Cause 2: the estimate of a code adds the offset and seven steps, so eight registers, and rounding
+  each to 1/16 LSB on its own can add up to a quarter of an LSB. On one tt record nearest rounding
+  alone read 0.175 LSB where the unrounded fit read 0.127.
+- Fix: the chosen codes also take 2^g and 256 - 2^g for g = 0 to 5 (27 codes in all), and each
+  register is rounded down or up, with the 2^15 combinations tried and the one that puts the
+  estimates of codes 1 to 254 nearest the fitted bin centres kept. Offline on the five servo records
+  of the first runs, the two together read 0.083 and 0.109 LSB at tt, 0.112 at ss_hot, 0.120 at
+  ss_cold and 0.087 at ff_cold. Either change alone left two or more records above 1/8 LSB.
+- What remains: the estimate of an even code is T(k+1) - 1/2 LSB and that of an odd code T(k) + 1/2,
+  so a bin that is w LSB wide reports (w - 1)/2 from its centre whatever the registers hold. Each
+  servoed transition also carries about 0.02 to 0.03 LSB of comparator noise, both in the fit and in
+  the centres that the row checks, and the row takes the worst of 254 codes. The margin to 1/8 LSB is
+  therefore small.
+- Result: without mismatch the row reads 0.083 LSB at tt, 0.112 at ss_hot, 0.120 at ss_cold and 0.087
+  at ff_cold (raw code 0.128, 0.310, 0.259 and 0.294). In the mismatch samples at tt it reads 0.078
+  to 0.158 LSB, above 1/8 LSB in 8 of the first 18 samples (worst 0.158, sample 9), where the raw code
+  reads up to 0.70 LSB. In the worst samples the worst codes lie between 170 and 210 (and 80 to 85), where the
+  27-code fit leaves the transitions 0.06 to 0.10 LSB off: the bend is not a step error, so no set of
+  step weights follows it everywhere. A fit to all 255 transitions reads 0.078 to 0.095 LSB in the
+  same samples, and 20 more codes next to 64 and 192 helped in some records and hurt in others. The row
+  stands in signoff/pending. A smaller bend in the sampled value (the bootstrapped switch flattens its
+  Ron and its injected charge) is the way to a margin, and the calibration should be judged again in
+  boot mode once the switch is built.
+- Note that with the registers chosen for the bin centres, a large step error does not come back as
+  its own register value: the rounding spreads up to 1/16 LSB into other registers where that
+  narrows the worst centre error. Step errors up to 1/8 LSB come back exactly.
+- The bootstrapped model bench (`model_boot`) runs its sampling deck with boot high. Until the
+  bootstrapped switch is built, the boot pin reaches the analog core but not the switch, so its
+  figures equal those of the model bench.
+
+## Calibration bench on transistors
+
+- Seen: in the first deck the written offset was missing from cal_code (code 0 read 11, 15 expected),
+  and code 150's input was counted twice. Cause: the first write was set at 124 ns, on a falling clock
+  edge, where the control takes the port, and the last DC level was held into a ninth frame that the
+  reader took as a conversion. Fix: every write is set 8 ns after a falling edge, and only the frames
+  of the listed inputs are read. All eight cal_code values then equalled the solver's.
+- Seen: the servo on transistors with the control and the tester in co-simulation covers about
+  0.6 us of simulated time a minute, so the whole procedure (39 codes, 78 us) takes over two hours a
+  corner, twice the plan's estimate. The midscale procedure (15 codes, 30 us) covers the bins of codes
+  126 to 129 in about 40 minutes, and `make calibrate CALIBRATE_BENCH=calibrate_midscale` runs it.
+- Result of the midscale procedure at tt (`signoff sim sweeps/calibration.toml calibrate_midscale
+  --corner tt --samples 0`, drawn leaves): cal_code / 16 within 0.0625 LSB of the servoed centres of
+  codes 126 to 129, against 0.125 LSB for the raw code, and every cal_code equal to the solver's.
