@@ -725,7 +725,7 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
   therefore small.
 - Result: without mismatch the row reads 0.083 LSB at tt, 0.112 at ss_hot, 0.120 at ss_cold and 0.087
   at ff_cold (raw code 0.128, 0.310, 0.259 and 0.294). In the mismatch samples at tt it reads 0.078
-  to 0.158 LSB, above 1/8 LSB in 8 of the first 18 samples (worst 0.158, sample 9), where the raw code
+  to 0.158 LSB, above 1/8 LSB in 8 of the 20 samples (worst 0.158, sample 9), where the raw code
   reads up to 0.70 LSB. In the worst samples the worst codes lie between 170 and 210 (and 80 to 85), where the
   27-code fit leaves the transitions 0.06 to 0.10 LSB off: the bend is not a step error, so no set of
   step weights follows it everywhere. A fit to all 255 transitions reads 0.078 to 0.095 LSB in the
@@ -754,3 +754,5 @@ the transitions 5|6 and 249|250 of the `residue` bench (full scale following the
 - Result of the midscale procedure at tt (`signoff sim sweeps/calibration.toml calibrate_midscale
   --corner tt --samples 0`, drawn leaves): cal_code / 16 within 0.0625 LSB of the servoed centres of
   codes 126 to 129, against 0.125 LSB for the raw code, and every cal_code equal to the solver's.
+  The same read 0.031 LSB at ss_hot (raw 0.094) and 0.047 LSB at ff_cold (raw 0.156), in 37 and 39
+  minutes. The whole procedure, with the end codes and the dc bench's inputs, has not run yet.
