@@ -884,3 +884,24 @@ code inward), and CB charges from empty to at least 99.997% of avdd in one hold 
   codes 126 to 129, against 0.125 LSB for the raw code, and every cal_code equal to the solver's.
   The same read 0.031 LSB at ss_hot (raw 0.094) and 0.047 LSB at ff_cold (raw 0.156), in 37 and 39
   minutes. The whole procedure, with the end codes and the dc bench's inputs, has not run yet.
+
+## Power bench with the calibration logic
+
+- Seen: the `power` bench, which runs the control as the kit's cells at transistor level, no longer
+  finishes within its 20 minutes. With the calibration bank, the sum and cal_code the control is 687
+  cells and 8787 transistors, against 198 and 2801 before.
+- Measured on the merged design at tt (each run alone on one thread unless said):
+  - the operating point took 13 minutes of dynamic gmin stepping, against 3.5 minutes for the same
+    deck with the control before calibration in its place;
+  - the transient had not reached 1.2 us after 55 more minutes (`signoff sim` with a limit of
+    120 minutes, stopped when CI started);
+  - with KLU as the solver, the first 100 ns took 29 minutes, operating point included;
+  - with the bank's enable latches reset through reset_n, so that the operating point holds no
+    free latch, the operating point was still not done after 6 minutes on several threads. The
+    latches are not the cause of the slow operating point, so that change was not kept.
+- The transient runs about eight times slower per nanosecond for three times the transistors, so
+  the extra time steps come from the new logic's own activity (the step multiplexer and the 14-bit
+  adder settle every cycle) rather than from its size alone. This is not shown yet.
+- Still open: `hokan:spec:power` stands in signoff/pending without a figure. The bench must be made
+  to finish (a shorter record, fewer simulated cells, or an adder that only moves when a decision is
+  added) before the calibration logic's power can be judged against the 100 uW budget.
