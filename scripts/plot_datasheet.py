@@ -11,9 +11,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.sine import SIGNAL_BIN  # noqa: E402
 from measure.spectrum import power_spectrum, sine_figures  # noqa: E402
+from measure import calibration  # noqa: E402
+from measure.linearity import read_servo  # noqa: E402
+from model.extract import LSB  # noqa: E402
 from model.run import SINE_BIN as MODEL_BIN  # noqa: E402
+from model.run import read_cal_codes  # noqa: E402
 
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)", re.MULTILINE)
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+LEVELS = {"0v6": 0.6, "0v9": 0.9, "1v2": 1.2}
 
 
 def save(fig, ax, xlabel, ylabel, title, path):
@@ -111,6 +117,50 @@ def offsets(run, out):
          out / "offset_tt.png")
 
 
+def printed(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
+    if not found:
+        raise SystemExit(f"{log}: no {name}")
+    return float(found[-1])
+
+
+def switch_modes(run, out):
+    """Sampling switch Ron against input level in both modes at every corner."""
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for colour, corner in zip(["tab:blue", "tab:red", "tab:purple", "tab:green"], CORNERS):
+        for bench, style, mode in (("switch", "--", "transmission gate"), ("switch_boot", "-", "boot")):
+            log = run / "spec" / bench / corner / "run.log"
+            ron = [printed(log, f"ron_{key}") for key in LEVELS]
+            ax.plot(list(LEVELS.values()), ron, style, color=colour, marker="o", ms=3,
+                    label=f"{corner}, {mode}")
+    ax.set_ylim(bottom=0)
+    ax.legend(fontsize=6, ncol=2)
+    save(fig, ax, "input level (V)", "Ron (ohm)", "sampling switch Ron, drawn switch extracted",
+         out / "switch_ron_modes.png")
+
+
+def calibration_centres(run, out, corner="tt"):
+    """Each code's reported value against the centre of its bin, before and after calibration."""
+    folder = run / "spec" / "model" / corner
+    transitions = {code: level / LSB for code, level in read_servo(folder / "servo.txt").items()}
+    read = read_cal_codes(folder / "cal_codes.txt")
+    codes = list(range(1, calibration.CODES - 1))
+    raw = calibration.centre_errors(calibration.calibrated_codes([0] * calibration.REGISTERS), transitions)
+    estimates = [read.get(code, 0) for code in range(calibration.CODES)]
+    calibrated = calibration.centre_errors(estimates, transitions)
+
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    ax.plot(codes, [raw[code] for code in codes], lw=0.8, color="tab:gray",
+            label=f"raw, 16 x code + 8: up to {max(abs(v) for v in raw.values()):.3f} LSB")
+    ax.plot(codes, [calibrated[code] for code in codes], lw=0.8, color="tab:blue",
+            label=f"calibrated cal_code: up to {max(abs(v) for v in calibrated.values()):.3f} LSB")
+    ax.axhline(0.125, color="black", lw=0.5, ls=":")
+    ax.axhline(-0.125, color="black", lw=0.5, ls=":")
+    ax.legend(fontsize=7)
+    save(fig, ax, "code", "reported value less bin centre (LSB)",
+         f"model at {corner}, bin centres from the servoed transitions", out / "calibration_centres.png")
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/hokan")
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc/plots")
@@ -119,6 +169,8 @@ def main():
     offsets(run, out)
     model_spectrum(run, out)
     model_spectrum(run, out, "model_boot", " in boot mode")
+    switch_modes(run, out)
+    calibration_centres(run, out)
     linearity(run, out)
 
 

@@ -12,11 +12,15 @@ side, one sampling switch and the track timing, placed and wired by layout/hokan
 converter bench runs the four leaves as their extracted netlists, with the wiring between them taken
 from the extraction of the assembled core (netlist/wires.spice), and the DC inputs also run on the
 fully extracted core. The conversion control (rtl/sar_control.sv) is synthesised and routed but not
-part of the drawn core; it has a tester mode that freezes the DAC at the state of any code's transition
-and streams one decision per clock. A real-number SystemVerilog model (model/) takes its DAC steps,
-comparator offset and noise, sampling error, settling and kickback from block simulations at the same
-corner and sample, and runs the records that are too long for transistors. doc/datasheet.md has every
-figure with its source.
+part of the drawn core; it has a tester mode that freezes the DAC at the state of any code's
+transition and streams one decision per clock. Two modes keep the specification's behaviour as their
+default. With boot high, the sampling switches take their gates from bootstrap capacitors, which
+flattens their Ron over the input range. Foreground calibration fits the DAC's half-group steps and
+the offset to tester-mode transitions (measure/calibration.py), and the control adds the written steps
+into a calibrated output, cal_code, in 1/16 LSB. A real-number SystemVerilog model (model/) takes its
+DAC steps, comparator offset and noise, sampling error, settling and kickback from block simulations
+at the same corner and sample, and runs the records that are too long for transistors.
+doc/datasheet.md has every figure with its source.
 
 ## Block diagram
 
@@ -33,10 +37,11 @@ figure with its source.
                                       ^        +-----------+    +-----------+           |
                          +------------+                               ^ clk             |
                          |                                                              v
- vinn --[sample_switch]--+-- topn --[cdac N]                                    +-------------+
-                                                                                | sar_control |--> data[7:0], valid
-    trk, trk_b to the sampling switches                  DAC bits <-------------|   (RTL)     |--> decision, decision_valid
-    sh, cn to the preamplifier's input switches  <--[track_timing]<-- trk_in ---+-------------+<-- clk, rst_n, test_mode, test_code[7:0]
+ vinn --[sample_switch]--+-- topn --[cdac N]                                    +-------------+--> data[7:0], valid
+                                                                                | sar_control |--> decision, decision_valid
+    trk, trk_b to the sampling switches                  DAC bits <-------------|   (RTL)     |--> cal_code[11:0], cal_valid
+    sh, cn to the preamplifier's input switches  <--[track_timing]<-- trk_in ---|             |<-- clk, rst_n, test_mode, test_code[7:0]
+    boot (registered) to both sampling switches  <------------------------------+-------------+<-- boot, cal_we, cal_addr[3:0], cal_wdata[11:0]
 ```
 
 | Block | Source | Netlisted as |

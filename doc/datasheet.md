@@ -5,7 +5,9 @@ converter of an optical-link transceiver. The input is sampled on the top plates
 DAC, and a common-source isolation stage between the preamplifier and the StrongARM latch keeps latch
 kickback off the plates. The conversion control has a tester mode that freezes the DAC at the state of
 any code's transition and streams one comparator decision per clock, so that a tester finds any
-transition voltage by servoing the input.
+transition voltage by servoing the input. Two modes keep the specification's behaviour as their
+default: bootstrapped sampling (pin boot) and foreground capacitor-weight calibration, whose result
+comes out beside the raw code as cal_code.
 
 The analog core is drawn in Magic: the comparator core, one DAC side, one sampling switch and the
 track timing, each by its own script, and the core that places and wires them. Every figure on
@@ -49,6 +51,9 @@ four drawn leaves extracted.
 | test_mode, test_code[7:0] | input | tester mode; taken only as a frame starts tracking |
 | data[7:0], valid | output | one result per frame, valid high for one cycle |
 | decision, decision_valid | output | tester-mode stream, one decision per cycle, read at the rising edge |
+| boot | input | bootstrapped sampling; taken only as a frame starts tracking |
+| cal_we, cal_addr[3:0], cal_wdata[11:0] | input | calibration register port, taken on a falling edge of clk |
+| cal_code[11:0], cal_valid | output | calibrated input estimate in 1/16 LSB, saturated at 0 and 4095; cal_valid one cycle after valid |
 
 ## CONVERTER
 

@@ -890,12 +890,13 @@ code inward), and CB charges from empty to at least 99.997% of avdd in one hold 
 - Seen: the `power` bench, which runs the control as the kit's cells at transistor level, no longer
   finishes within its 20 minutes. With the calibration bank, the sum and cal_code the control is 687
   cells and 8787 transistors, against 198 and 2801 before.
-- Measured on the merged design at tt (each run alone on one thread unless said):
+- Measured on the merged design at tt, on the shared machine beside other runs:
   - the operating point took 13 minutes of dynamic gmin stepping, against 3.5 minutes for the same
     deck with the control before calibration in its place;
   - the transient had not reached 1.2 us after 55 more minutes (`signoff sim` with a limit of
     120 minutes, stopped when CI started);
-  - with KLU as the solver, the first 100 ns took 29 minutes, operating point included;
+  - with KLU as the solver and ngspice's default threads, the first 100 ns took 29 minutes,
+    operating point included;
   - with the bank's enable latches reset through reset_n, so that the operating point holds no
     free latch, the operating point was still not done after 6 minutes on several threads. The
     latches are not the cause of the slow operating point, so that change was not kept.
