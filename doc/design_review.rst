@@ -183,8 +183,9 @@ severity, the fix taken into the design, and the run that covers it.
        (8 bits), 92 bits, and each register has its own clock, gated by its write enable through a
        latch, so the bank is clocked only when written. The control with calibration is budgeted at
        100 uW.
-     - ``power`` at tt with the calibration logic in the synthesised control; the ``flow`` bench's
-       figures with the bank (``setup_slack``, ``hold_slack``, ``flow_violations``).
+     - ``power`` at tt with the calibration logic in the synthesised control, which does not finish
+       within its limit with the larger control and so gives no figure yet (signoff/pending); the
+       ``flow`` bench's figures with the bank (``setup_slack``, ``hold_slack``, ``flow_violations``).
    * - 18
      - high
      - With the reset values cal_code runs from 8 to 4088, half an LSB from each end of 12 bits.
@@ -201,7 +202,9 @@ severity, the fix taken into the design, and the run that covers it.
      - Calibration is judged on what it can make exact: cal_code / 16 of every code lies within 1/8 LSB
        of the centre of that code's bin, from servoed transitions, at the corner where it was done.
      - ``cal_centre_error`` from the ``model`` bench over codes 1 to 254 at every corner and in 20
-       mismatch samples; ``make calibrate`` on transistors at the eight DC inputs.
+       mismatch samples (missed in some samples, signoff/pending); on transistors, the midscale
+       procedure of ``make calibrate`` at the centres of codes 126 to 129. The whole procedure at the
+       eight DC inputs has not run.
    * - 20
      - medium
      - Adding the selected step on the edge that registers the decision puts a 12-bit addition behind

@@ -73,38 +73,48 @@ in `signoff/pending`.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|
-| enob, 2.49 MHz sine, 4096 conversions | at least 7.0 bit | 7.90 bit | 0.90 bit | ss_hot | model |
-| sfdr, same record | at least 50 dBc | 67.9 dBc | 17.9 dB | ss_cold | model |
-| dnl, end point, untrimmed, 20 mismatch samples | within 0.5 LSB | 0.203 LSB | 0.30 LSB | tt, sample 1 | model |
-| inl, end point, untrimmed, 20 mismatch samples | within 1 LSB | 0.188 LSB | 0.81 LSB | tt, sample 1 | model |
-| servo_vs_ramp, all 255 codes | within 0.25 LSB | 0.061 LSB | 0.19 LSB | ff_cold | model |
-| model_dc_inputs, eight DC inputs in 20 mismatch samples | within 1 LSB | 1 LSB | none | tt, sample 1 | model |
-| agreement, codes 64, 128 and 192 in tester mode | within 0.5 LSB | 0.034 LSB | 0.47 LSB | ss_hot | model and drawn leaves |
-| dc_inputs, eight DC inputs | within 1 LSB | 0 LSB | 1 LSB | every corner | drawn leaves |
-| dc_inputs on the fully extracted core | within 1 LSB | 0 LSB | 1 LSB | every corner | extracted core |
-| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | 1 LSB | none | tt, sample 5 | drawn leaves |
-| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | 7.98 bit (SNDR 49.8 dB, SFDR 58.6 dBc) | 0.98 bit | tt | drawn leaves |
-| power at 5 MS/s | at most 400 uW | 327.4 uW | 73 uW | tt | drawn leaves, control as cells |
-| noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | 0.176 mV | 0.42 mV | ss_hot | drawn leaves |
-| kickback on a top plate | at most 1 mV (stretch 0.3) | 0.223 mV | 0.78 mV | ff_cold | drawn leaves |
-| logic_bench, failed checks of 14382 | 0 | 0 | | | RTL around the model |
-| logic_reset, output bits unknown after reset | 0 | 0 | | | RTL |
-| flow_violations, routing and antenna | 0 | 0 | | | routed control |
-| setup_slack, slow corners, 5% derate | at least 0 | 0.315 ns | 0.315 ns | ss_n40C_1v60 | routed control |
-| hold_slack, fast corner, 5% derate | at least 0 | 0.122 ns | 0.122 ns | ff_n40C_1v95 | routed control |
-| full_scale, against its tt value | within 0.35% | +0.244% | 0.11% | ss_cold | drawn leaves |
-| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | 1.29 mV | 0.11 mV | tt | drawn leaves |
-| comparator_offset_mean, nominal | at most 0.5 mV | 0.078 mV | 0.42 mV | ff_cold | drawn leaves |
-| switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | 94.9 ohm | 5.1 ohm | ss_hot | drawn switch |
-| switch_ron_spread | at most 120 ohm | 39.5 ohm | 80 ohm | ss_hot | drawn switch |
-| headroom, least Vds - Vdsat in the comparator | at least 50 mV | 158 mV | 108 mV | ss_cold | block schematics |
-| latch_decision, 0.2 mV at the input | at most 3 ns | 1.22 ns | 1.78 ns | ss_cold | block schematics |
-| track_order, least gap between switch clock steps | at least 150 ps | 163 ps | 13 ps | ff_cold | drawn leaves |
-| track_sequence, end of tracking to gates connected | at most 1500 ps | 1405 ps | 95 ps | ss_cold | drawn leaves |
-| decision_settling, residue after the largest DAC step | at most 1/16 LSB | 0.031 LSB | 0.031 LSB | ss_hot | drawn leaves |
-| dac_step_error, half-group step against its weight | at most 1/16 LSB | 0.048 LSB | 0.015 LSB | ff_cold | drawn DAC |
-| top_plate_load, array top plate and the longer run | at most 10 fF | 12.12 fF | missed | every corner (pending) | drawn DAC and core |
-| comparator_settling, tau of preamplifier and isolation stage | at most 1.15 ns | 1.72 ns | missed | ss_hot (pending, out of reach) | drawn leaves |
+| enob, 2.49 MHz sine, 4096 conversions | at least 7.0 bit | @W(model.enob|{:.2f}| bit|min|7.0) | model |
+| sfdr, same record | at least 50 dBc | @W(model.sfdr_dbc|{:.1f}| dBc|min|50) | model |
+| dnl, end point, untrimmed, 20 mismatch samples | within 0.5 LSB | @{model.dnl_lsb|{:.3f}| LSB} | | tt | model |
+| inl, end point, untrimmed, 20 mismatch samples | within 1 LSB | @{model.inl_lsb|{:.3f}| LSB} | | tt | model |
+| servo_vs_ramp, all 255 codes | within 0.25 LSB | @W(model.servo_ramp_lsb|{:.3f}| LSB|max|0.25) | model |
+| model_dc_inputs, eight DC inputs in 20 mismatch samples | within 1 LSB | @{model.dc_error_lsb|{:.0f}| LSB} | | tt | model |
+| agreement, codes 64, 128 and 192 in tester mode | within 0.5 LSB | @W(agreement.error_lsb|{:.3f}| LSB|max|0.5) | model and drawn leaves |
+| dc_inputs, eight DC inputs | within 1 LSB | @W(dc.error_lsb|{:.0f}| LSB|max|1) | drawn leaves |
+| dc_inputs on the fully extracted core | within 1 LSB | @W(hokan_core~dc.error_lsb|{:.0f}| LSB|max|1) | extracted core |
+| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | @{dc.error_lsb|{:.0f}| LSB} | | tt | drawn leaves |
+| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | @<sine.enob|{:.2f}| bit> | | tt | drawn leaves |
+| power at 5 MS/s | at most 400 uW | no figure: the bench does not finish with the calibration logic | missed | tt (pending) | drawn leaves, control as cells |
+| noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | @W(noise.noise_mv|{:.3f}| mV|max|0.6) | drawn leaves |
+| kickback on a top plate | at most 1 mV (stretch 0.3) | @W(kickback.kickback_mv|{:.3f}| mV|max|1) | drawn leaves |
+| logic_bench, failed checks of @logic_checks | 0 | @logic_failures | | | RTL around the model |
+| logic_reset, output bits unknown after reset | 0 | @logic_reset | | | RTL |
+| flow_violations, routing and antenna | 0 | @flow_violations | | | routed control |
+| setup_slack, slow corners, 5% derate | at least 0 | @setup_slack ns | | ss_n40C_1v60 | routed control |
+| hold_slack, fast corner, 5% derate | at least 0 | @hold_slack ns | | ff_n40C_1v95 | routed control |
+| full_scale, against its tt value | within 0.35% | @W(residue.full_scale_pct|{:+.3f}|%|abs|0.35) | drawn leaves |
+| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | @offset_sigma | | tt | drawn leaves |
+| comparator_offset_mean, nominal | at most 0.5 mV | @W(offset.offset_abs_mv|{:.3f}| mV|max|0.5) | drawn leaves |
+| switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | @W(switch.ron_max_ohm|{:.1f}| ohm|max|100) | drawn switch |
+| switch_ron_spread | at most 120 ohm | @W(switch.ron_spread_ohm|{:.1f}| ohm|max|120) | drawn switch |
+| headroom, least Vds - Vdsat in the comparator | at least 50 mV | @W(headroom.sat_margin_mv|{:.0f}| mV|min|50) | block schematics |
+| latch_decision, 0.2 mV at the input | at most 3 ns | @W(headroom.decision_ns|{:.2f}| ns|max|3) | block schematics |
+| track_order, least gap between switch clock steps | at least 150 ps | @W(track_order.order_gap_ps|{:.0f}| ps|min|150) | drawn leaves |
+| track_sequence, end of tracking to gates connected | at most 1500 ps | @W(track_order.total_ps|{:.0f}| ps|max|1500) | drawn leaves |
+| decision_settling, residue after the largest DAC step | at most 1/16 LSB | @W(settling.settling_lsb|{:.3f}| LSB|max|0.0625) | drawn leaves |
+| dac_step_error, half-group step against its weight | at most 1/16 LSB | @W(dac_step.dac_step_error_lsb|{:.3f}| LSB|max|0.0625) | drawn DAC |
+| top_plate_load, array top plate and the longer run | at most 10 fF | @W(dac_step.top_load_ff|{:.2f}| fF|max|10) (pending) | drawn DAC and core |
+| comparator_settling, tau of preamplifier and isolation stage | at most 1.15 ns | @W(noise.tau_ns|{:.2f}| ns|max|1.15) (pending, out of reach) | drawn leaves |
+| switch_ron_boot, boot mode at 0.6, 0.9, 1.2 V | at most 100 ohm | @W(switch_boot.ron_max_ohm|{:.1f}| ohm|max|100) | drawn switch |
+| switch_ron_spread_boot | at most 10 ohm | @W(switch_boot.ron_spread_ohm|{:.2f}| ohm|max|10) | drawn switch |
+| boot_charge, bootstrap capacitor after one hold from empty | at least 99% | @W(switch_boot.charge_pct|{:.3f}|%|min|99) | drawn switch |
+| full_scale_boot, against its own tt value | within 0.35% | @W(residue_boot.full_scale_pct|{:+.3f}|%|abs|0.35) | drawn leaves |
+| dc_inputs_boot, boot high from reset, empty bootstrap capacitors | within 1 LSB | @W(dc_boot.error_lsb|{:.0f}| LSB|max|1) | drawn leaves |
+| boot_stress_margin, switch devices to their ratings | at least 0 V | @W(dc_boot.stress_margin_v|{:+.3f}| V|min|0) (pending) | drawn leaves |
+| enob_boot, model in boot mode | at least 7.0 bit | @W(model_boot.enob|{:.2f}| bit|min|7.0) | model |
+| sfdr_boot, same record | at least 50 dBc | @W(model_boot.sfdr_dbc|{:.1f}| dBc|min|50) | model |
+| cal_centre_error, calibrated value to bin centre, codes 1 to 254 | within 1/8 LSB | @W(model.cal_centre_error_lsb|{:.3f}| LSB|max|0.125) | model |
+| cal_centre_error over 20 mismatch samples | within 1/8 LSB | @{model.cal_centre_error_lsb|{:.3f}| LSB} | | tt (pending) | model |
 
 enob, sfdr, dnl, inl, servo_vs_ramp, agreement, dc_inputs, sine_tt, power, noise, kickback and the
 control's rows are the specification's; the others are the project's own, in `signoff/hokan.toml`.
@@ -113,7 +123,8 @@ and sample each time. The noise figure is an estimate: ngspice has no periodic n
 bench integrates the .noise of the extracted preamplifier and isolation stage referred to the input,
 and adds the latch's own term from a schematic copy of the latch. The clock is high for 4 ns and low
 for 16 ns, so that the DAC and preamplifier settle after the routed control's delay at the slow
-corners (design review case 15). The crossings outside CI are in doc/crossings.md.
+corners (design review case 15). The crossings outside CI are in doc/crossings.md; they ran before the
+bootstrapped switch cell and the calibration logic were added, and have not run again since.
 
 ## Commands
 

@@ -59,36 +59,39 @@ four drawn leaves extracted.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| ENOB, 2.49 MHz sine, 4096 conversions | 7.92 bit | 7.90 bit | 7.91 bit | 7.92 bit | at least 7.0 bit | model |
-| SFDR, same record | 68.9 dBc | 68.2 dBc | 67.9 dBc | 68.0 dBc | at least 50 dBc | model |
-| DNL, end point, untrimmed, worst of 20 mismatch samples | 0.203 LSB (sample 1) | | | | within 0.5 LSB | model |
-| INL, end point, untrimmed, worst of 20 mismatch samples | 0.188 LSB (sample 1) | | | | within 1 LSB | model |
-| DNL and INL without mismatch | 0.149, 0.134 LSB | 0.119, 0.109 LSB | 0.119, 0.115 LSB | 0.131, 0.107 LSB | | model |
-| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | 0.059 LSB | 0.054 LSB | 0.059 LSB | 0.061 LSB | within 0.25 LSB | model |
-| Eight DC inputs, largest code error | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | drawn leaves |
-| The same on the fully extracted core | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | extracted core |
-| The same over 20 mismatch samples | 1 LSB (sample 5) | | | | within 1 LSB in every sample | drawn leaves |
-| The same over 20 mismatch samples, offset and noise included | 1 LSB (sample 1) | | | | within 1 LSB in every sample | model |
-| ENOB, 2.42 MHz sine, 64 conversions, no device noise | 7.98 bit | not run | not run | not run | at least 7.0 bit | drawn leaves |
-| SNDR and SFDR, same run | 49.8 dB, 58.6 dBc | | | | | drawn leaves |
+| ENOB, 2.49 MHz sine, 4096 conversions | @[model.enob|{:.2f}| bit] | at least 7.0 bit | model |
+| SFDR, same record | @[model.sfdr_dbc|{:.1f}| dBc] | at least 50 dBc | model |
+| DNL, end point, untrimmed, worst of 20 mismatch samples | @{model.dnl_lsb|{:.3f}| LSB} | | | | within 0.5 LSB | model |
+| INL, end point, untrimmed, worst of 20 mismatch samples | @{model.inl_lsb|{:.3f}| LSB} | | | | within 1 LSB | model |
+| DNL without mismatch | @[model.dnl_lsb|{:.3f}| LSB] |
+| INL without mismatch | @[model.inl_lsb|{:.3f}| LSB] | | model |
+| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | @[model.servo_ramp_lsb|{:.3f}| LSB] | within 0.25 LSB | model |
+| Eight DC inputs, largest code error | @[dc.error_lsb|{:.0f}| LSB] | within 1 LSB | drawn leaves |
+| The same on the fully extracted core | @[hokan_core~dc.error_lsb|{:.0f}| LSB] | within 1 LSB | extracted core |
+| The same over 20 mismatch samples | @{dc.error_lsb|{:.0f}| LSB} | | | | within 1 LSB in every sample | drawn leaves |
+| The same over 20 mismatch samples, offset and noise included | @{model.dc_error_lsb|{:.0f}| LSB} | | | | within 1 LSB in every sample | model |
+| ENOB, 2.42 MHz sine, 64 conversions, no device noise | @<sine.enob|{:.2f}| bit> | not run | not run | not run | at least 7.0 bit | drawn leaves |
+| SNDR and SFDR, same run | @<sine.sndr_db|{:.1f}| dB>, @<sine.sfdr_dbc|{:.1f}| dBc> | | | | | drawn leaves |
 | ENOB, 2.48 MHz sine, 256 conversions, no device noise | 7.84 bit | 7.86 bit | not run | 7.96 bit | | drawn leaves, `make sine_long` |
 | SNDR and SFDR, same run | 49.0 dB, 61.2 dBc | 49.1 dB, 57.8 dBc | | 49.7 dB, 62.2 dBc | | drawn leaves, `make sine_long` |
 | HD2, HD3, largest of HD4 and HD5, same run | -75.1, -65.4, -75.1 dBc | -76.3, -75.3, -68.8 dBc | | -75.5, -73.8, -74.7 dBc | | drawn leaves, `make sine_long` |
-| Power at 5 MS/s, bench sources but the signal | 327.4 uW | not run | not run | not run | at most 400 uW | drawn leaves |
-| Full scale against its tt value | 0 | +0.239% | +0.244% | -0.209% | within 0.35% | drawn leaves |
+| Power at 5 MS/s, bench sources but the signal | no figure (bench does not finish) | not run | not run | not run | at most 400 uW | drawn leaves, control as cells |
+| Full scale against its tt value | @[residue.full_scale_pct|{:+.3f}|%] | within 0.35% | drawn leaves |
 
 DC inputs: both ends, the centres of codes 5 and 250, and the centres of codes 37, 101, 150 and 201.
-Power at tt by source: avdd 188.9 uW, dvdd (control as sky130_fd_sc_hd cells) 85.6 uW, vrefp 13.9 uW,
-vrefn 20.7 uW, ibias 18.2 uW. The control draws about 5 uW more than its 80 uW line because the DAC
-lines are driven through size-4 gates that merge the conversion and tester states. The long sine is
-outside CI, from one `make sine_long` on 2026-12-25 with the design of the CI run: a 64-point record
+The power row has no figure with the calibration logic in the control. The control grew from 2801 to
+8787 transistors, and ngspice needed 13 minutes for the operating point and had not reached the end
+of the 1.2 us record after 55 more minutes, against the bench's 20 minutes, so the row stands in
+signoff/pending. Before the calibration logic the same bench read 327.4 uW at tt (avdd 188.9 uW, dvdd
+85.6 uW, vrefp 13.9 uW, vrefn 20.7 uW, ibias 18.2 uW). The long sine is outside CI, from one
+`make sine_long` on 2026-12-25 with the design before the two modes: a 64-point record
 cannot tell the converter from an ideal quantiser, whose SFDR reads anywhere from 54 to 58 dBc in it.
 In the 256-point record the largest spur at ss_hot (57.8 dBc) is no harmonic below the fifth.
 
 The transistor-level converter benches run the control in co-simulation, with about 0.2 ns from a
-clock edge to a DAC line. The routed control takes up to 3.2 ns at the slow corners. The `settling`
-bench and so the model carry the routed delay; with the 16 ns low phase it moves the residue at a
-decision by less than 0.03 LSB.
+clock edge to a DAC line. The routed control takes up to 4.03 ns at the slow corners. The `settling`
+bench and so the model carry the routed delay, and with the 16 ns low phase the residue at the
+decision after the largest step stays within 1/16 LSB at every corner (COMPARATOR).
 
 ![Model spectrum at its lowest-ENOB corner](plots/model_spectrum.png)
 
@@ -109,10 +112,10 @@ tracking. A conversion frame leaves decision_valid low, and a tester frame leave
 
 | Transition | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| Code 64 | -63.977 LSB | -64.117 LSB | -64.164 LSB | -63.930 LSB | drawn leaves |
-| Code 128 | -0.008 LSB | +0.008 LSB | -0.008 LSB | -0.008 LSB | drawn leaves |
-| Code 192 | +63.977 LSB | +64.133 LSB | +64.148 LSB | +63.914 LSB | drawn leaves |
-| Largest gap to the model's transitions | 0.025 LSB | 0.034 LSB | 0.013 LSB | 0.028 LSB | both (limit 0.5 LSB) |
+| Code 64 | @[agreement.transistors_64_lsb|{:+.3f}| LSB] | drawn leaves |
+| Code 128 | @[agreement.transistors_128_lsb|{:+.3f}| LSB] | drawn leaves |
+| Code 192 | @[agreement.transistors_192_lsb|{:+.3f}| LSB] | drawn leaves |
+| Largest gap to the model's transitions | @[agreement.error_lsb|{:.3f}| LSB] | both (limit 0.5 LSB) |
 
 The transistor transitions come from the `agreement` bench: a bench tester in Verilator bisects the
 input over +-4 LSB in nine frames, voting the seven valid decisions of each, so each value is within
@@ -127,14 +130,14 @@ the table below is from the CI run.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|
-| Comparator threshold at the converter input | -0.016 mV | -0.016 mV | -0.047 mV | -0.078 mV | `offset` bench |
-| Comparator noise at the converter input, rms | 0.194 mV | 0.208 mV | 0.136 mV | 0.162 mV | `noise` bench over the plate gain |
-| Sampled noise, rms | 0.052 mV | 0.052 mV | 0.037 mV | 0.051 mV | 2kT/C of the measured plate capacitance |
-| Residue at the decision after the largest step | 0.001 LSB | 0.031 LSB | 0.023 LSB | 0.001 LSB | `settling` bench |
-| Kickback left on the plates, differential | 0.003 mV | 0.003 mV | 0.006 mV | 0.005 mV | `kickback` bench |
-| Full scale against ideal | +0.097% | +0.313% | +0.335% | -0.049% | DAC steps over the sampled gain |
-| Sampling aperture at mid-scale | 162 ps | 341 ps | 354 ps | 69 ps | ramp frames of the model's own deck |
-| Plate capacitance, one side with the comparator connected | 3.70 pF | 4.26 pF | 5.71 pF | 3.15 pF | charge step in the model's own deck |
+| Comparator threshold at the converter input | @[model.offset_mv|{:.3f}| mV] | `offset` bench |
+| Comparator noise at the converter input, rms | @[model.noise_mv|{:.3f}| mV] | `noise` bench over the plate gain |
+| Sampled noise, rms | @[model.ktc_mv|{:.3f}| mV] | 2kT/C of the measured plate capacitance |
+| Residue at the decision after the largest step | @[model.settling_lsb|{:.3f}| LSB] | `settling` bench |
+| Kickback left on the plates, differential | @[model.kick_mv|{:.3f}| mV] | `kickback` bench |
+| Full scale against ideal | @[model.full_scale_pct|{:+.3f}|%] | DAC steps over the sampled gain |
+| Sampling aperture at mid-scale | @[model.aperture_ps|{:.0f}| ps] | ramp frames of the model's own deck |
+| Plate capacitance, one side with the comparator connected | @[model.plate_pf|{:.2f}| pF] | charge step in the model's own deck |
 
 The model's own deck runs the converter's analog core (netlist/hokan_analog.spice) with its control
 lines driven from the bench. Each frame brings the plates back near balance, where the comparator's
@@ -148,14 +151,14 @@ the previous decision, the worse case.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Input-referred noise, estimate from .noise | 0.160 mV | 0.176 mV | 0.114 mV | 0.128 mV | at most 0.6 mV (stretch 0.4 mV) | drawn leaves |
-| Kickback, peak on a top plate | 0.108 mV | 0.056 mV | 0.075 mV | 0.223 mV | at most 1 mV (stretch 0.3 mV) | drawn leaves |
-| Offset sigma at the converter input, 20 mismatch samples | 1.29 mV | | | | at most 1.4 mV | drawn leaves |
-| Nominal offset at the converter input | 0.016 mV | 0.016 mV | 0.047 mV | 0.078 mV | at most 0.5 mV | drawn leaves |
-| Preamplifier and isolation stage time constant | 1.38 ns | 1.72 ns | 1.59 ns | 1.09 ns | at most 1.15 ns (missed, out of reach) | drawn leaves |
-| Residue after the largest DAC step at the decision, routed control delay | 0.001 LSB | 0.031 LSB | 0.023 LSB | 0.001 LSB | at most 1/16 LSB | drawn leaves |
-| Least Vds - Vdsat of the static devices | 182 mV | 161 mV | 158 mV | 200 mV | at least 50 mV | block schematics |
-| Latch decision for 0.2 mV | 0.77 ns | 1.14 ns | 1.22 ns | 0.56 ns | at most 3 ns | block schematics |
+| Input-referred noise, estimate from .noise | @[noise.noise_mv|{:.3f}| mV] | at most 0.6 mV (stretch 0.4 mV) | drawn leaves |
+| Kickback, peak on a top plate | @[kickback.kickback_mv|{:.3f}| mV] | at most 1 mV (stretch 0.3 mV) | drawn leaves |
+| Offset sigma at the converter input, 20 mismatch samples | @offset_sigma | | | | at most 1.4 mV | drawn leaves |
+| Nominal offset at the converter input | @[offset.offset_abs_mv|{:.3f}| mV] | at most 0.5 mV | drawn leaves |
+| Preamplifier and isolation stage time constant | @[noise.tau_ns|{:.2f}| ns] | at most 1.15 ns (missed, out of reach) | drawn leaves |
+| Residue after the largest DAC step at the decision, routed control delay | @[settling.settling_lsb|{:.3f}| LSB] | at most 1/16 LSB | drawn leaves |
+| Least Vds - Vdsat of the static devices | @[headroom.sat_margin_mv|{:.0f}| mV] | at least 50 mV | block schematics |
+| Latch decision for 0.2 mV | @[headroom.decision_ns|{:.2f}| ns] | at most 3 ns | block schematics |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench integrates the
 .noise of the extracted preamplifier and isolation stage referred to the input, and adds the latch's
@@ -170,15 +173,36 @@ The decision settling that it was set for holds with the 16 ns low phase.
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| Failed checks of the self-checking bench (14382 checks) | 0 | 0 | RTL around the model |
-| Output bits unknown after reset | 0 | 0 | RTL in Icarus |
-| Routing and antenna violations | 0 | 0 | routed control |
-| Worst setup slack, slow corners, 5% derate | 0.315 ns | at least 0 | routed control |
-| Worst hold slack, fast corner, 5% derate | 0.122 ns | at least 0 | routed control |
+| Failed checks of the self-checking bench (@logic_checks checks) | @logic_failures | 0 | RTL around the model |
+| Output bits unknown after reset | @logic_reset | 0 | RTL in Icarus |
+| Routing and antenna violations | @flow_violations | 0 | routed control |
+| Worst setup slack, slow corners, 5% derate | @setup_slack ns | at least 0 | routed control |
+| Worst hold slack, fast corner, 5% derate | @hold_slack ns | at least 0 | routed control |
+| Latest DAC line after the falling edge of clk, slow corners, 5% derate | @dac_delay ns | 3.2 ns in the plan (missed) | routed control |
+| Cells and transistors, synthesised | 687 cells, 8787 transistors | | `make control` |
+| Area, routed | 11968 um2 cells in a 167 x 167 um die, 45% utilisation | | routed control |
 
 The control goes through the kit's stock OpenROAD flow (sky130hd) by flow/run.sh, with the
 constraints of flow/constraints.sdc. Each DAC group must leave the control in time to settle to
 1/16 LSB of its step before the next rising edge, and cmp arrives up to 2 ns after the rising edge.
+The calibrated sum adds each decision a cycle after it is registered, so the worst setup path still
+ends at a conversion register behind cmp (conv_rn[6]), and no adder lies on it.
+
+The self-checking bench checks conversions and tester mode around the model with its ideal core, and
+the two modes: each calibration register written through the port and seen in cal_code, a write at
+every cycle of a frame (cal_valid low for that frame only), cal_code against a sum formed in the
+bench from the registered decisions and the register values over random inputs and register sets,
+both ends of the range with every step 2% off and offsets of +4 and -4 LSB (no wrap, cal_code
+saturated), and a change of boot at every cycle of a frame, which reaches the sampling switches only
+as the next frame starts tracking.
+
+The calibration bank draws no clock power between writes, because each register has its own clock,
+gated by its write. The control's power with the calibration logic has no transistor figure: the
+power bench, which runs the synthesised control as the kit's cells at transistor level, does not
+finish within its limit with the larger control (see CONVERTER). The settling bench takes the routed
+delay to the latest DAC line at each corner (4.03, 2.08 and 1.41 ns at the slow, typical and fast
+corners, from flow/sta.tcl on the routed control with the calibration logic), which is later than
+the plan's 3.2 ns but still leaves the residue within 1/16 LSB at ss_hot.
 
 ## LAYOUT
 
@@ -192,9 +216,9 @@ track_timing.toml and hokan_core.toml).
 |---|---|---|---|
 | Comparator core | 118.4 x 68.9 um | 8154 um2 | preamplifier pair in common centroid (ABBA over BAAB) with dummy fingers, isolation pair interdigitated with dummies, loads interleaved with dummy segments, latch mirrored about its axis |
 | DAC, one side | 76.4 x 100.7 um | 7692 um2 | 256 units of 12 fF on a 4.05 um pitch with a ring of 68 dummies; each group's halves on interleaved sites about the array centre; top plate as met4 straps over the units only; bottom-plate lines in met2 under the plates, with each unit's own shields under the gaps; drivers on the south edge |
-| Sampling switch, one side | 13.3 x 10.1 um | 134 um2 | native NMOS in five 10 um fingers with the PMOS beside it; input and top plate on opposite sides |
-| Track timing | 67.8 x 34.9 um | 2365 um2 | pfets over nfets in the order of the chain; trk and trk_b leave at the middle of the north edge, so both switches see the same run |
-| Analog core | 246.0 x 182.4 um | 44873 um2 | DAC sides either side of the comparator, switches at the DACs' north edges, timing between them, drivers, clock and output facing the control to the south |
+| Sampling switch, one side | @size_sample_switch | native NMOS in five 10 um fingers with the PMOS beside it, input and top plate on opposite sides; the 23 x 23 um bootstrap capacitor on one side of the NMOS and the thick-oxide bootstrap devices and the mode logic on the other, off the top plate and the input; ports on met3 at the west edge |
+| Track timing | @size_track_timing | pfets over nfets in the order of the chain; trk and trk_b leave at the middle of the north edge, so both switches see the same run |
+| Analog core | @size_hokan_analog | DAC sides either side of the comparator, switches at the DACs' north edges, timing between them, drivers, clock and output facing the control to the south |
 
 The DAC's top plate reads 6.73 fF to avss and nothing to a driver input in its own extraction, and
 the core's top-plate runs add 2.87 fF on the P side and 5.39 fF on the N side, where topn crosses the
@@ -215,16 +239,124 @@ corner (`dac_step` bench).
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Switch Ron, largest of 0.6, 0.9 and 1.2 V | 57.7 ohm | 94.9 ohm | 69.2 ohm | 33.1 ohm | at most 100 ohm | drawn switch |
-| Switch Ron spread over the same levels | 19.8 ohm | 39.5 ohm | 36.8 ohm | 9.4 ohm | at most 120 ohm | drawn switch |
-| Least gap between switch clock steps | 217 ps | 314 ps | 345 ps | 163 ps | at least 150 ps | drawn leaves |
-| End of tracking to gates connected | 1002 ps | 1401 ps | 1405 ps | 752 ps | at most 1500 ps | drawn leaves |
-| Half-group step against its weight, largest | 0.040 LSB | 0.033 LSB | 0.033 LSB | 0.048 LSB | at most 1/16 LSB | drawn DAC |
-| Top plate and the longer run, to quiet nets | 12.12 fF | 12.12 fF | 12.12 fF | 12.12 fF | at most 10 fF (missed) | drawn DAC and core |
+| Switch Ron, largest of 0.6, 0.9 and 1.2 V | @[switch.ron_max_ohm|{:.1f}| ohm] | at most 100 ohm | drawn switch |
+| Switch Ron spread over the same levels | @[switch.ron_spread_ohm|{:.1f}| ohm] | at most 120 ohm | drawn switch |
+| Least gap between switch clock steps | @[track_order.order_gap_ps|{:.0f}| ps] | at least 150 ps | drawn leaves |
+| End of tracking to gates connected | @[track_order.total_ps|{:.0f}| ps] | at most 1500 ps | drawn leaves |
+| Half-group step against its weight, largest | @[dac_step.dac_step_error_lsb|{:.3f}| LSB] | at most 1/16 LSB | drawn DAC |
+| Top plate and the longer run, to quiet nets | @[dac_step.top_load_ff|{:.2f}| fF] | at most 10 fF (missed) | drawn DAC and core |
+
+## BOOTSTRAPPED SAMPLING
+
+With boot high as a frame starts tracking, the native NMOS of each sampling switch takes its gate
+from a bootstrap capacitor instead of the track clock, and the PMOS stays off. The capacitor (CB, a
+1.07 pF cap_mim_m3_1) is charged to avdd while the converter holds and is placed between the input
+and the gate while it tracks, so the gate sits near vin + 0.87 x avdd as drawn. Ron is then nearly
+flat over the input range, and the channel charge that the switch releases as it opens no longer
+follows the signal. With boot low the cell is the transmission gate of the specification: the
+bootstrap capacitor stays at avdd with its lower plate on avss, and the gate swings from avss to avdd
+with the track clock. boot is taken like test_mode, so a change converts right from the next frame.
+The frame that follows reset is always a transmission-gate frame, and its hold phase charges an empty
+capacitor, so the first bootstrapped frame after power-up converts normally.
+
+Every device that can see more than 1.98 V between two of its terminals is a g5v0d10v5 device, with
+the n-wells of the thick PMOS on the boosted node, or the native 3.3 V NMOS. The mode logic and the
+PMOS of the transmission gate are 1.8 V devices. The ratings used below are each device family's
+nominal voltage plus 10% (1.98 V, 3.63 V and 5.5 V).
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Ron in boot mode, largest of 0.6, 0.9 and 1.2 V | @ron_boot | at most 100 ohm | drawn switch |
+| Ron spread in boot mode over the same levels | @ron_spread_boot | at most 10 ohm | drawn switch |
+| Bootstrap capacitor after one hold phase from empty | @boot_charge | at least 99% | drawn switch |
+| Full scale in boot mode against its tt value | @full_scale_boot | within 0.35% | drawn leaves |
+| Eight DC inputs with boot high from reset, largest code error | @dc_inputs_boot | within 1 LSB | drawn leaves |
+| Least margin of a switch device to its rating, same record | @boot_stress | at least 0 V (missed at ff_cold) | drawn leaves |
+| ENOB in boot mode, 2.49 MHz sine, 4096 conversions | @enob_boot | at least 7.0 bit | model |
+| SFDR in boot mode, same record | @sfdr_boot | at least 50 dBc | model |
+
+The Ron rows come from the `switch_boot` bench, which measures Ron while tracking after a hold phase
+with real clock edges, and the DC and stress rows from the `dc_boot` bench, which starts with both
+bootstrap capacitors empty. The model's boot-mode figures take their sampling parameters from the
+model's own deck with boot high. The other blocks of the model do not see the mode.
+
+Boot mode's gain at tt is 0.99176 of the transmission gate's with the same Vr, so its full scale is
+0.82% wider and the DC inputs at both ends read one code inward, within the 1 LSB row. The
+references are shared by both modes and were set from the transmission gate. The stress row misses
+at ff_cold, where the supply is already at the 1.98 V rating: the rising edge of trk_b kicks the mode
+logic's boot_b to 2.087 V, and trk and the clamp node to 2.03 and 2.05 V. The thick devices keep
+wide margins (the NMOS gate reaches 3.05 V against 3.63 V). The row stands in signoff/pending with
+three attempts in doc/design_notes.md.
+
+![Sampling switch Ron in both modes at every corner](plots/switch_ron_modes.png)
+
+![Model spectrum in boot mode at its lowest-ENOB corner](plots/model_boot_spectrum.png)
+
+## CALIBRATION
+
+Foreground calibration removes the weight errors of the drawn DAC, the comparator offset and the
+full-scale error at the conditions where it is done. With the converter offline, a tester servos the
+transitions of 27 codes in tester mode: 128, 64, 192, 128 +- 2^g, 2^g and 256 - 2^g for g = 0 to 5.
+measure/calibration.py fits the offset and the 14 half-group steps (group 6 to 0, falling and rising)
+to them by least squares, and rounds the 15 register values jointly, so that the reported value of
+every code lands nearest the centre of its fitted bin. A set of codes that leaves a step unsolved, or
+a value that does not fit its register, is refused. The host then writes the registers through the
+port, one a clock, taken on a falling edge of clk. The codes near both ends are needed because the
+sampled value bends slightly towards full scale, and steps fitted near midscale alone extrapolate
+that bend.
+
+During every conversion the control adds the step that each decision selects, one cycle after the
+decision is registered, so that no adder sits between cmp and its register. The sum is carried in
+14 bits and saturates into cal_code at 0 and 4095. cal_code is the input estimate in 1/16 LSB on the
+0 to 256 LSB scale, valid with cal_valid one cycle after valid. cal_valid stays low for a frame in
+which a register was written. With the reset values cal_code = 16 x data + 8.
+
+| Address | Register | Width | Unit | Reset |
+|---|---|---|---|---|
+| 0 | offset | 8 bits signed, cal_wdata[7:0] | 1/16 LSB | 0 |
+| 1 + g (g = 0 to 6) | falling step of group g less 2^g LSB | 6 bits signed, cal_wdata[5:0] | 1/16 LSB | 0 |
+| 8 + g (g = 0 to 6) | rising step of group g less 2^g LSB | 6 bits signed, cal_wdata[5:0] | 1/16 LSB | 0 |
+| 15 | none, a write is ignored | | | |
+
+Each register has its own clock, gated by its write, so the bank draws no clock power between
+writes. A single conversion still lands in a bin about 1 LSB wide, so calibration cannot place one
+conversion of a DC input closer than its bin. What it makes exact is the value reported for each
+bin: cal_code / 16 lies near the centre of the bin that the converter decides, (T(k) + T(k+1)) / 2.
+The estimate of a code is its last transition plus or minus half an LSB, so a bin w LSB wide still
+reports (w - 1)/2 from its centre.
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Reported value against its bin centre, codes 1 to 254, calibrated | @cal_centre | within 1/8 LSB | model |
+| The same over 20 mismatch samples | @cal_centre_mm | | | | within 1/8 LSB (missed) | model |
+| The same, raw code (16 x code + 8) | @raw_centre | | model |
+| INL of the calibrated value against the bin centres | @cal_inl | | model |
+| Midscale procedure on transistors, codes 126 to 129 | 0.0625 LSB (raw 0.125) | 0.031 LSB (raw 0.094) | not run | 0.047 LSB (raw 0.156) | within 1/8 LSB | drawn leaves, `make calibrate` |
+
+The model rows come from the `model` bench, which servos all 255 codes, solves from the chosen codes,
+writes the registers through the control's port and reads cal_code over its slow ramp. cal_code
+equalled the solver's own formula for every code. Codes 0 and 255 are left out because their bins
+are open. The row misses in mismatch samples, where the bend of the sampled value leaves the
+transitions near codes 170 to 210 up to 0.1 LSB from any set of step weights. It stands in
+signoff/pending.
+
+On transistors, `make calibrate CALIBRATE_BENCH=calibrate_midscale` runs the procedure on the whole
+converter with the drawn leaves, with a bench tester in Verilator: the 15 midscale codes are servoed,
+the registers written through the port, and six DC inputs converted (codes 0 and 255 and the centres
+of codes 126 to 129). The figures above compare cal_code / 16 with the servoed centres of codes 126 to
+129, from one run at each corner (about 40 minutes each) on the design before the bootstrapped switch
+and the final form of the control's calibration logic were merged. Every cal_code equalled the
+solver's. The whole procedure (`make calibrate`, the 27
+codes and both transitions of the dc bench's inner inputs, 78 us of simulation) takes over two hours a
+corner and has not run.
+
+![Reported value against bin centre, before and after calibration, model at tt](plots/calibration_centres.png)
 
 ## PLOTS
 
 scripts/plot_datasheet.py (`make datasheet`) writes the plots from the records of the CI run: the
-model's spectrum at its lowest-ENOB corner, the spread of its DNL and INL over the 20 mismatch samples
-at tt, the 64 codes of the transistor sine at tt, and the 20 offset samples at tt. scripts/plot_layout.py
+model's spectrum at its lowest-ENOB corner in each sampling mode, the spread of its DNL and INL over
+the 20 mismatch samples at tt, the 64 codes of the transistor sine at tt, the 20 offset samples at tt,
+the sampling switch's Ron in both modes at every corner, and the reported value of every code against
+its bin centre before and after calibration at tt. scripts/plot_layout.py
 (`make layout_plot`) draws every drawn block and the core from build/layout/.
