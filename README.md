@@ -64,8 +64,12 @@ doc/datasheet.md has every figure with its source.
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`) on a clean clone on 2026-12-25, worst over the
-corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Transistor figures run the four drawn
+Every figure below comes from the CI run (`.ci/run`) of commit d65d0d4 on a clean clone on
+2026-12-25, worst over the corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. That run
+had not finished when this was written: a row that reads "not reached" had not run in it yet, and
+none of its rows is judged here from an earlier run. The boot-mode rows switch_ron_boot to
+boot_stress_margin come instead from one `signoff sim` run of each bench at each corner on the same
+drawn leaves during design. Transistor figures run the four drawn
 leaves (DAC, sampling switch, track timing, comparator) as extracted netlists with the wiring of the
 extracted core; dc_inputs on the fully extracted core comes from signoff/hokan_core.toml in the same
 run. Each drawn leaf and the core pass DRC and LVS in their own configurations. Rows that miss stand
@@ -73,48 +77,48 @@ in `signoff/pending`.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|
-| enob, 2.49 MHz sine, 4096 conversions | at least 7.0 bit | @W(model.enob|{:.2f}| bit|min|7.0) | model |
-| sfdr, same record | at least 50 dBc | @W(model.sfdr_dbc|{:.1f}| dBc|min|50) | model |
-| dnl, end point, untrimmed, 20 mismatch samples | within 0.5 LSB | @{model.dnl_lsb|{:.3f}| LSB} | | tt | model |
-| inl, end point, untrimmed, 20 mismatch samples | within 1 LSB | @{model.inl_lsb|{:.3f}| LSB} | | tt | model |
-| servo_vs_ramp, all 255 codes | within 0.25 LSB | @W(model.servo_ramp_lsb|{:.3f}| LSB|max|0.25) | model |
-| model_dc_inputs, eight DC inputs in 20 mismatch samples | within 1 LSB | @{model.dc_error_lsb|{:.0f}| LSB} | | tt | model |
-| agreement, codes 64, 128 and 192 in tester mode | within 0.5 LSB | @W(agreement.error_lsb|{:.3f}| LSB|max|0.5) | model and drawn leaves |
-| dc_inputs, eight DC inputs | within 1 LSB | @W(dc.error_lsb|{:.0f}| LSB|max|1) | drawn leaves |
-| dc_inputs on the fully extracted core | within 1 LSB | @W(hokan_core~dc.error_lsb|{:.0f}| LSB|max|1) | extracted core |
-| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | @{dc.error_lsb|{:.0f}| LSB} | | tt | drawn leaves |
-| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | @<sine.enob|{:.2f}| bit> | | tt | drawn leaves |
+| enob, 2.49 MHz sine, 4096 conversions | at least 7.0 bit | 7.89 bit | 0.89 bit | ss_hot | model |
+| sfdr, same record | at least 50 dBc | 64.4 dBc | 14.4 dBc | ff_cold | model |
+| dnl, end point, untrimmed, 20 mismatch samples | within 0.5 LSB | 0.180 LSB (sample 2) | | tt | model |
+| inl, end point, untrimmed, 20 mismatch samples | within 1 LSB | 0.200 LSB (sample 2) | | tt | model |
+| servo_vs_ramp, all 255 codes | within 0.25 LSB | 0.068 LSB | 0.182 LSB | ss_hot | model |
+| model_dc_inputs, eight DC inputs in 20 mismatch samples | within 1 LSB | 1 LSB (sample 2) | | tt | model |
+| agreement, codes 64, 128 and 192 in tester mode | within 0.5 LSB | 0.056 LSB | 0.444 LSB | ff_cold | model and drawn leaves |
+| dc_inputs, eight DC inputs | within 1 LSB | 0 LSB | 1 LSB | tt | drawn leaves |
+| dc_inputs on the fully extracted core | within 1 LSB | 0 LSB | 1 LSB | tt | extracted core |
+| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | not reached | | tt | drawn leaves |
+| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | not reached | | tt | drawn leaves |
 | power at 5 MS/s | at most 400 uW | no figure: the bench does not finish with the calibration logic | missed | tt (pending) | drawn leaves, control as cells |
-| noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | @W(noise.noise_mv|{:.3f}| mV|max|0.6) | drawn leaves |
-| kickback on a top plate | at most 1 mV (stretch 0.3) | @W(kickback.kickback_mv|{:.3f}| mV|max|1) | drawn leaves |
-| logic_bench, failed checks of @logic_checks | 0 | @logic_failures | | | RTL around the model |
-| logic_reset, output bits unknown after reset | 0 | @logic_reset | | | RTL |
-| flow_violations, routing and antenna | 0 | @flow_violations | | | routed control |
-| setup_slack, slow corners, 5% derate | at least 0 | @setup_slack ns | | ss_n40C_1v60 | routed control |
-| hold_slack, fast corner, 5% derate | at least 0 | @hold_slack ns | | ff_n40C_1v95 | routed control |
-| full_scale, against its tt value | within 0.35% | @W(residue.full_scale_pct|{:+.3f}|%|abs|0.35) | drawn leaves |
-| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | @offset_sigma | | tt | drawn leaves |
-| comparator_offset_mean, nominal | at most 0.5 mV | @W(offset.offset_abs_mv|{:.3f}| mV|max|0.5) | drawn leaves |
-| switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | @W(switch.ron_max_ohm|{:.1f}| ohm|max|100) | drawn switch |
-| switch_ron_spread | at most 120 ohm | @W(switch.ron_spread_ohm|{:.1f}| ohm|max|120) | drawn switch |
-| headroom, least Vds - Vdsat in the comparator | at least 50 mV | @W(headroom.sat_margin_mv|{:.0f}| mV|min|50) | block schematics |
-| latch_decision, 0.2 mV at the input | at most 3 ns | @W(headroom.decision_ns|{:.2f}| ns|max|3) | block schematics |
-| track_order, least gap between switch clock steps | at least 150 ps | @W(track_order.order_gap_ps|{:.0f}| ps|min|150) | drawn leaves |
-| track_sequence, end of tracking to gates connected | at most 1500 ps | @W(track_order.total_ps|{:.0f}| ps|max|1500) | drawn leaves |
-| decision_settling, residue after the largest DAC step | at most 1/16 LSB | @W(settling.settling_lsb|{:.3f}| LSB|max|0.0625) | drawn leaves |
-| dac_step_error, half-group step against its weight | at most 1/16 LSB | @W(dac_step.dac_step_error_lsb|{:.3f}| LSB|max|0.0625) | drawn DAC |
-| top_plate_load, array top plate and the longer run | at most 10 fF | @W(dac_step.top_load_ff|{:.2f}| fF|max|10) (pending) | drawn DAC and core |
-| comparator_settling, tau of preamplifier and isolation stage | at most 1.15 ns | @W(noise.tau_ns|{:.2f}| ns|max|1.15) (pending, out of reach) | drawn leaves |
-| switch_ron_boot, boot mode at 0.6, 0.9, 1.2 V | at most 100 ohm | @W(switch_boot.ron_max_ohm|{:.1f}| ohm|max|100) | drawn switch |
-| switch_ron_spread_boot | at most 10 ohm | @W(switch_boot.ron_spread_ohm|{:.2f}| ohm|max|10) | drawn switch |
-| boot_charge, bootstrap capacitor after one hold from empty | at least 99% | @W(switch_boot.charge_pct|{:.3f}|%|min|99) | drawn switch |
-| full_scale_boot, against its own tt value | within 0.35% | @W(residue_boot.full_scale_pct|{:+.3f}|%|abs|0.35) | drawn leaves |
-| dc_inputs_boot, boot high from reset, empty bootstrap capacitors | within 1 LSB | @W(dc_boot.error_lsb|{:.0f}| LSB|max|1) | drawn leaves |
-| boot_stress_margin, switch devices to their ratings | at least 0 V | @W(dc_boot.stress_margin_v|{:+.3f}| V|min|0) (pending) | drawn leaves |
-| enob_boot, model in boot mode | at least 7.0 bit | @W(model_boot.enob|{:.2f}| bit|min|7.0) | model |
-| sfdr_boot, same record | at least 50 dBc | @W(model_boot.sfdr_dbc|{:.1f}| dBc|min|50) | model |
-| cal_centre_error, calibrated value to bin centre, codes 1 to 254 | within 1/8 LSB | @W(model.cal_centre_error_lsb|{:.3f}| LSB|max|0.125) | model |
-| cal_centre_error over 20 mismatch samples | within 1/8 LSB | @{model.cal_centre_error_lsb|{:.3f}| LSB} | | tt (pending) | model |
+| noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | 0.176 mV | 0.424 mV | ss_hot | drawn leaves |
+| kickback on a top plate | at most 1 mV (stretch 0.3) | 0.108 mV | 0.892 mV | tt (2 corners) | drawn leaves |
+| logic_bench, failed checks of 112220 | 0 | 0 | | | RTL around the model |
+| logic_reset, output bits unknown after reset | 0 | 0 | | | RTL |
+| flow_violations, routing and antenna | 0 | not reached | | | routed control |
+| setup_slack, slow corners, 5% derate | at least 0 | not reached ns | | ss_n40C_1v60 | routed control |
+| hold_slack, fast corner, 5% derate | at least 0 | not reached ns | | ff_n40C_1v95 | routed control |
+| full_scale, against its tt value | within 0.35% | not reached | |  | drawn leaves |
+| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | not reached | | tt | drawn leaves |
+| comparator_offset_mean, nominal | at most 0.5 mV | not reached | |  | drawn leaves |
+| switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | 95.0 ohm | 5.0 ohm | ss_hot | drawn switch |
+| switch_ron_spread | at most 120 ohm | 39.5 ohm | 80.5 ohm | ss_hot | drawn switch |
+| headroom, least Vds - Vdsat in the comparator | at least 50 mV | not reached | |  | block schematics |
+| latch_decision, 0.2 mV at the input | at most 3 ns | not reached | |  | block schematics |
+| track_order, least gap between switch clock steps | at least 150 ps | not reached | |  | drawn leaves |
+| track_sequence, end of tracking to gates connected | at most 1500 ps | not reached | |  | drawn leaves |
+| decision_settling, residue after the largest DAC step | at most 1/16 LSB | not reached | |  | drawn leaves |
+| dac_step_error, half-group step against its weight | at most 1/16 LSB | not reached | |  | drawn DAC |
+| top_plate_load, array top plate and the longer run | at most 10 fF | not reached | |  (pending) | drawn DAC and core |
+| comparator_settling, tau of preamplifier and isolation stage | at most 1.15 ns | 1.72 ns | missed | ss_hot (pending, out of reach) | drawn leaves |
+| switch_ron_boot, boot mode at 0.6, 0.9, 1.2 V | at most 100 ohm | 47.6 ohm | 52.4 ohm | ss_hot | drawn switch |
+| switch_ron_spread_boot | at most 10 ohm | 2.22 ohm | 7.78 ohm | ss_hot | drawn switch |
+| boot_charge, bootstrap capacitor after one hold from empty | at least 99% | 99.997% | 0.997% | ss_hot | drawn switch |
+| full_scale_boot, against its own tt value | within 0.35% | not reached | |  | drawn leaves |
+| dc_inputs_boot, boot high from reset, empty bootstrap capacitors | within 1 LSB | not reached | |  | drawn leaves |
+| boot_stress_margin, switch devices to their ratings | at least 0 V | not reached | |  (pending) | drawn leaves |
+| enob_boot, model in boot mode | at least 7.0 bit | not reached | |  | model |
+| sfdr_boot, same record | at least 50 dBc | not reached | |  | model |
+| cal_centre_error, calibrated value to bin centre, codes 1 to 254 | within 1/8 LSB | 0.091 LSB | 0.034 LSB | tt | model |
+| cal_centre_error over 20 mismatch samples | within 1/8 LSB | 0.142 LSB (sample 3) | | tt (pending) | model |
 
 enob, sfdr, dnl, inl, servo_vs_ramp, agreement, dc_inputs, sine_tt, power, noise, kickback and the
 control's rows are the specification's; the others are the project's own, in `signoff/hokan.toml`.
@@ -152,9 +156,10 @@ the capacitor-weight calibration on transistors at the same three corners (over 
 bench over 100 mismatch samples; none of these is part of CI. `make logic` runs the
 control's self-checking bench around the model and its reset test in Icarus (a second), as the
 `logic` bench of signoff/hokan.toml does, and `make flow` takes the control through the stock
-OpenROAD flow into build/flow (about 2 minutes).
+OpenROAD flow into build/flow (about 12 minutes on a loaded machine with the calibration logic).
+
 CI runs `.ci/run`, which checks the tools and the kit, installs the Python packages of
-requirements.txt and calls `make test`. The CI run on a clean clone on 2026-12-25 took 35.5 minutes
-of wall time, with `make sine_long` (three simulations) and two crossing simulations running on the
-same 8 cores beside it; it was not timed alone. The converter's configuration takes most of it: its
-spec check took 32 minutes there, against about 20 for the whole CI before the leaves were drawn.
+requirements.txt and calls `make test`. Before the two modes, the CI run on a clean clone took 35.5
+minutes of wall time. With them it is longer than the 30 minutes that CI aims at: the CI run of commit
+d65d0d4 on a clean clone spent 17 minutes on building and the other configurations' checks, and about
+45 minutes on the model bench's 24 runs alone, and had not finished when this was written.

@@ -16,8 +16,11 @@ wiring between them from the extraction of the assembled core (netlist/wires.spi
 inputs also run on the fully extracted core (signoff/hokan_core.toml). Each table says whether a
 figure comes from the model, from transistors (the four drawn leaves, extracted), from the fully
 extracted core or from the routed control. Figures come from the CI run (`.ci/run`, which runs
-`signoff run` on every configuration) on a clean clone of the design on 2026-12-25 (the CI run
-below), and the long sine from `make sine_long` on the same day.
+`signoff run` on every configuration) of commit d65d0d4 on a clean clone on 2026-12-25 (the CI run
+below). That run had not finished when this was written, so a cell that reads "not reached" had not
+run in it yet. The boot-mode table takes its transistor rows from one `signoff sim` run of each bench
+at each corner on the same drawn leaves during design, the Ron plot from the same runs, and the long
+sine comes from `make sine_long` on the same day with the design before the two modes.
 
 ## OPERATING CONDITIONS
 
@@ -59,24 +62,24 @@ four drawn leaves extracted.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| ENOB, 2.49 MHz sine, 4096 conversions | @[model.enob|{:.2f}| bit] | at least 7.0 bit | model |
-| SFDR, same record | @[model.sfdr_dbc|{:.1f}| dBc] | at least 50 dBc | model |
-| DNL, end point, untrimmed, worst of 20 mismatch samples | @{model.dnl_lsb|{:.3f}| LSB} | | | | within 0.5 LSB | model |
-| INL, end point, untrimmed, worst of 20 mismatch samples | @{model.inl_lsb|{:.3f}| LSB} | | | | within 1 LSB | model |
-| DNL without mismatch | @[model.dnl_lsb|{:.3f}| LSB] |
-| INL without mismatch | @[model.inl_lsb|{:.3f}| LSB] | | model |
-| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | @[model.servo_ramp_lsb|{:.3f}| LSB] | within 0.25 LSB | model |
-| Eight DC inputs, largest code error | @[dc.error_lsb|{:.0f}| LSB] | within 1 LSB | drawn leaves |
-| The same on the fully extracted core | @[hokan_core~dc.error_lsb|{:.0f}| LSB] | within 1 LSB | extracted core |
-| The same over 20 mismatch samples | @{dc.error_lsb|{:.0f}| LSB} | | | | within 1 LSB in every sample | drawn leaves |
-| The same over 20 mismatch samples, offset and noise included | @{model.dc_error_lsb|{:.0f}| LSB} | | | | within 1 LSB in every sample | model |
-| ENOB, 2.42 MHz sine, 64 conversions, no device noise | @<sine.enob|{:.2f}| bit> | not run | not run | not run | at least 7.0 bit | drawn leaves |
-| SNDR and SFDR, same run | @<sine.sndr_db|{:.1f}| dB>, @<sine.sfdr_dbc|{:.1f}| dBc> | | | | | drawn leaves |
+| ENOB, 2.49 MHz sine, 4096 conversions | 7.91 bit | 7.89 bit | 7.91 bit | 7.90 bit | at least 7.0 bit | model |
+| SFDR, same record | 67.2 dBc | 68.4 dBc | 67.7 dBc | 64.4 dBc | at least 50 dBc | model |
+| DNL, end point, untrimmed, worst of 20 mismatch samples | 0.180 LSB (sample 2) | | | | within 0.5 LSB | model |
+| INL, end point, untrimmed, worst of 20 mismatch samples | 0.200 LSB (sample 2) | | | | within 1 LSB | model |
+| DNL without mismatch | 0.141 LSB | 0.143 LSB | 0.119 LSB | 0.202 LSB |
+| INL without mismatch | 0.167 LSB | 0.135 LSB | 0.110 LSB | 0.169 LSB | | model |
+| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | 0.067 LSB | 0.068 LSB | 0.051 LSB | 0.059 LSB | within 0.25 LSB | model |
+| Eight DC inputs, largest code error | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | drawn leaves |
+| The same on the fully extracted core | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | extracted core |
+| The same over 20 mismatch samples | not reached | | | | within 1 LSB in every sample | drawn leaves |
+| The same over 20 mismatch samples, offset and noise included | 1 LSB (sample 2) | | | | within 1 LSB in every sample | model |
+| ENOB, 2.42 MHz sine, 64 conversions, no device noise | not reached | not run | not run | not run | at least 7.0 bit | drawn leaves |
+| SNDR and SFDR, same run | not reached, not reached | | | | | drawn leaves |
 | ENOB, 2.48 MHz sine, 256 conversions, no device noise | 7.84 bit | 7.86 bit | not run | 7.96 bit | | drawn leaves, `make sine_long` |
 | SNDR and SFDR, same run | 49.0 dB, 61.2 dBc | 49.1 dB, 57.8 dBc | | 49.7 dB, 62.2 dBc | | drawn leaves, `make sine_long` |
 | HD2, HD3, largest of HD4 and HD5, same run | -75.1, -65.4, -75.1 dBc | -76.3, -75.3, -68.8 dBc | | -75.5, -73.8, -74.7 dBc | | drawn leaves, `make sine_long` |
 | Power at 5 MS/s, bench sources but the signal | no figure (bench does not finish) | not run | not run | not run | at most 400 uW | drawn leaves, control as cells |
-| Full scale against its tt value | @[residue.full_scale_pct|{:+.3f}|%] | within 0.35% | drawn leaves |
+| Full scale against its tt value | not reached | not reached | not reached | not reached | within 0.35% | drawn leaves |
 
 DC inputs: both ends, the centres of codes 5 and 250, and the centres of codes 37, 101, 150 and 201.
 The power row has no figure with the calibration logic in the control. The control grew from 2801 to
@@ -112,10 +115,10 @@ tracking. A conversion frame leaves decision_valid low, and a tester frame leave
 
 | Transition | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| Code 64 | @[agreement.transistors_64_lsb|{:+.3f}| LSB] | drawn leaves |
-| Code 128 | @[agreement.transistors_128_lsb|{:+.3f}| LSB] | drawn leaves |
-| Code 192 | @[agreement.transistors_192_lsb|{:+.3f}| LSB] | drawn leaves |
-| Largest gap to the model's transitions | @[agreement.error_lsb|{:.3f}| LSB] | both (limit 0.5 LSB) |
+| Code 64 | -63.945 LSB | -64.117 LSB | -64.133 LSB | -63.758 LSB | drawn leaves |
+| Code 128 | +0.008 LSB | +0.008 LSB | +0.008 LSB | -0.008 LSB | drawn leaves |
+| Code 192 | +63.945 LSB | +64.117 LSB | +64.164 LSB | +63.742 LSB | drawn leaves |
+| Largest gap to the model's transitions | 0.017 LSB | 0.025 LSB | 0.019 LSB | 0.056 LSB | both (limit 0.5 LSB) |
 
 The transistor transitions come from the `agreement` bench: a bench tester in Verilator bisects the
 input over +-4 LSB in nine frames, voting the seven valid decisions of each, so each value is within
@@ -130,14 +133,14 @@ the table below is from the CI run.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|
-| Comparator threshold at the converter input | @[model.offset_mv|{:.3f}| mV] | `offset` bench |
-| Comparator noise at the converter input, rms | @[model.noise_mv|{:.3f}| mV] | `noise` bench over the plate gain |
-| Sampled noise, rms | @[model.ktc_mv|{:.3f}| mV] | 2kT/C of the measured plate capacitance |
-| Residue at the decision after the largest step | @[model.settling_lsb|{:.3f}| LSB] | `settling` bench |
-| Kickback left on the plates, differential | @[model.kick_mv|{:.3f}| mV] | `kickback` bench |
-| Full scale against ideal | @[model.full_scale_pct|{:+.3f}|%] | DAC steps over the sampled gain |
-| Sampling aperture at mid-scale | @[model.aperture_ps|{:.0f}| ps] | ramp frames of the model's own deck |
-| Plate capacitance, one side with the comparator connected | @[model.plate_pf|{:.2f}| pF] | charge step in the model's own deck |
+| Comparator threshold at the converter input | -0.016 mV | 0.016 mV | 0.016 mV | -0.047 mV | `offset` bench |
+| Comparator noise at the converter input, rms | 0.194 mV | 0.208 mV | 0.136 mV | 0.162 mV | `noise` bench over the plate gain |
+| Sampled noise, rms | 0.052 mV | 0.052 mV | 0.037 mV | 0.051 mV | 2kT/C of the measured plate capacitance |
+| Residue at the decision after the largest step | 0.001 LSB | 0.054 LSB | 0.040 LSB | 0.001 LSB | `settling` bench |
+| Kickback left on the plates, differential | 0.003 mV | 0.003 mV | 0.006 mV | 0.005 mV | `kickback` bench |
+| Full scale against ideal | -0.033% | +0.285% | +0.343% | -0.223% | DAC steps over the sampled gain |
+| Sampling aperture at mid-scale | 138 ps | 300 ps | 277 ps | 57 ps | ramp frames of the model's own deck |
+| Plate capacitance, one side with the comparator connected | 3.70 pF | 4.26 pF | 5.71 pF | 3.15 pF | charge step in the model's own deck |
 
 The model's own deck runs the converter's analog core (netlist/hokan_analog.spice) with its control
 lines driven from the bench. Each frame brings the plates back near balance, where the comparator's
@@ -151,14 +154,14 @@ the previous decision, the worse case.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Input-referred noise, estimate from .noise | @[noise.noise_mv|{:.3f}| mV] | at most 0.6 mV (stretch 0.4 mV) | drawn leaves |
-| Kickback, peak on a top plate | @[kickback.kickback_mv|{:.3f}| mV] | at most 1 mV (stretch 0.3 mV) | drawn leaves |
-| Offset sigma at the converter input, 20 mismatch samples | @offset_sigma | | | | at most 1.4 mV | drawn leaves |
-| Nominal offset at the converter input | @[offset.offset_abs_mv|{:.3f}| mV] | at most 0.5 mV | drawn leaves |
-| Preamplifier and isolation stage time constant | @[noise.tau_ns|{:.2f}| ns] | at most 1.15 ns (missed, out of reach) | drawn leaves |
-| Residue after the largest DAC step at the decision, routed control delay | @[settling.settling_lsb|{:.3f}| LSB] | at most 1/16 LSB | drawn leaves |
-| Least Vds - Vdsat of the static devices | @[headroom.sat_margin_mv|{:.0f}| mV] | at least 50 mV | block schematics |
-| Latch decision for 0.2 mV | @[headroom.decision_ns|{:.2f}| ns] | at most 3 ns | block schematics |
+| Input-referred noise, estimate from .noise | 0.160 mV | 0.176 mV | 0.114 mV | 0.128 mV | at most 0.6 mV (stretch 0.4 mV) | drawn leaves |
+| Kickback, peak on a top plate | 0.108 mV | 0.056 mV | not reached | not reached | at most 1 mV (stretch 0.3 mV) | drawn leaves |
+| Offset sigma at the converter input, 20 mismatch samples | not reached | | | | at most 1.4 mV | drawn leaves |
+| Nominal offset at the converter input | not reached | not reached | not reached | not reached | at most 0.5 mV | drawn leaves |
+| Preamplifier and isolation stage time constant | 1.38 ns | 1.72 ns | 1.59 ns | 1.09 ns | at most 1.15 ns (missed, out of reach) | drawn leaves |
+| Residue after the largest DAC step at the decision, routed control delay | not reached | not reached | not reached | not reached | at most 1/16 LSB | drawn leaves |
+| Least Vds - Vdsat of the static devices | not reached | not reached | not reached | not reached | at least 50 mV | block schematics |
+| Latch decision for 0.2 mV | not reached | not reached | not reached | not reached | at most 3 ns | block schematics |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench integrates the
 .noise of the extracted preamplifier and isolation stage referred to the input, and adds the latch's
@@ -173,12 +176,12 @@ The decision settling that it was set for holds with the 16 ns low phase.
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| Failed checks of the self-checking bench (@logic_checks checks) | @logic_failures | 0 | RTL around the model |
-| Output bits unknown after reset | @logic_reset | 0 | RTL in Icarus |
-| Routing and antenna violations | @flow_violations | 0 | routed control |
-| Worst setup slack, slow corners, 5% derate | @setup_slack ns | at least 0 | routed control |
-| Worst hold slack, fast corner, 5% derate | @hold_slack ns | at least 0 | routed control |
-| Latest DAC line after the falling edge of clk, slow corners, 5% derate | @dac_delay ns | 3.2 ns in the plan (missed) | routed control |
+| Failed checks of the self-checking bench (112220 checks) | 0 | 0 | RTL around the model |
+| Output bits unknown after reset | 0 | 0 | RTL in Icarus |
+| Routing and antenna violations | not reached | 0 | routed control |
+| Worst setup slack, slow corners, 5% derate | not reached ns | at least 0 | routed control |
+| Worst hold slack, fast corner, 5% derate | not reached ns | at least 0 | routed control |
+| Latest DAC line after the falling edge of clk, slow corners, 5% derate | not reached ns | 3.2 ns in the plan (missed) | routed control |
 | Cells and transistors, synthesised | 687 cells, 8787 transistors | | `make control` |
 | Area, routed | 11968 um2 cells in a 167 x 167 um die, 45% utilisation | | routed control |
 
@@ -216,9 +219,9 @@ track_timing.toml and hokan_core.toml).
 |---|---|---|---|
 | Comparator core | 118.4 x 68.9 um | 8154 um2 | preamplifier pair in common centroid (ABBA over BAAB) with dummy fingers, isolation pair interdigitated with dummies, loads interleaved with dummy segments, latch mirrored about its axis |
 | DAC, one side | 76.4 x 100.7 um | 7692 um2 | 256 units of 12 fF on a 4.05 um pitch with a ring of 68 dummies; each group's halves on interleaved sites about the array centre; top plate as met4 straps over the units only; bottom-plate lines in met2 under the plates, with each unit's own shields under the gaps; drivers on the south edge |
-| Sampling switch, one side | @size_sample_switch | native NMOS in five 10 um fingers with the PMOS beside it, input and top plate on opposite sides; the 23 x 23 um bootstrap capacitor on one side of the NMOS and the thick-oxide bootstrap devices and the mode logic on the other, off the top plate and the input; ports on met3 at the west edge |
-| Track timing | @size_track_timing | pfets over nfets in the order of the chain; trk and trk_b leave at the middle of the north edge, so both switches see the same run |
-| Analog core | @size_hokan_analog | DAC sides either side of the comparator, switches at the DACs' north edges, timing between them, drivers, clock and output facing the control to the south |
+| Sampling switch, one side | 26.8 x 80.5 um | 2157 um2 | native NMOS in five 10 um fingers with the PMOS beside it, input and top plate on opposite sides; the 23 x 23 um bootstrap capacitor on one side of the NMOS and the thick-oxide bootstrap devices and the mode logic on the other, off the top plate and the input; ports on met3 at the west edge |
+| Track timing | 67.8 x 34.9 um | 2364 um2 | pfets over nfets in the order of the chain; trk and trk_b leave at the middle of the north edge, so both switches see the same run |
+| Analog core | 246.0 x 200.1 um | 49210 um2 | DAC sides either side of the comparator, switches at the DACs' north edges, timing between them, drivers, clock and output facing the control to the south |
 
 The DAC's top plate reads 6.73 fF to avss and nothing to a driver input in its own extraction, and
 the core's top-plate runs add 2.87 fF on the P side and 5.39 fF on the N side, where topn crosses the
@@ -239,12 +242,12 @@ corner (`dac_step` bench).
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Switch Ron, largest of 0.6, 0.9 and 1.2 V | @[switch.ron_max_ohm|{:.1f}| ohm] | at most 100 ohm | drawn switch |
-| Switch Ron spread over the same levels | @[switch.ron_spread_ohm|{:.1f}| ohm] | at most 120 ohm | drawn switch |
-| Least gap between switch clock steps | @[track_order.order_gap_ps|{:.0f}| ps] | at least 150 ps | drawn leaves |
-| End of tracking to gates connected | @[track_order.total_ps|{:.0f}| ps] | at most 1500 ps | drawn leaves |
-| Half-group step against its weight, largest | @[dac_step.dac_step_error_lsb|{:.3f}| LSB] | at most 1/16 LSB | drawn DAC |
-| Top plate and the longer run, to quiet nets | @[dac_step.top_load_ff|{:.2f}| fF] | at most 10 fF (missed) | drawn DAC and core |
+| Switch Ron, largest of 0.6, 0.9 and 1.2 V | 57.7 ohm | 95.0 ohm | 69.2 ohm | 33.1 ohm | at most 100 ohm | drawn switch |
+| Switch Ron spread over the same levels | 19.8 ohm | 39.5 ohm | 36.8 ohm | 9.4 ohm | at most 120 ohm | drawn switch |
+| Least gap between switch clock steps | not reached | not reached | not reached | not reached | at least 150 ps | drawn leaves |
+| End of tracking to gates connected | not reached | not reached | not reached | not reached | at most 1500 ps | drawn leaves |
+| Half-group step against its weight, largest | not reached | not reached | not reached | not reached | at most 1/16 LSB | drawn DAC |
+| Top plate and the longer run, to quiet nets | not reached | not reached | not reached | not reached | at most 10 fF (missed) | drawn DAC and core |
 
 ## BOOTSTRAPPED SAMPLING
 
@@ -266,14 +269,14 @@ nominal voltage plus 10% (1.98 V, 3.63 V and 5.5 V).
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Ron in boot mode, largest of 0.6, 0.9 and 1.2 V | @ron_boot | at most 100 ohm | drawn switch |
-| Ron spread in boot mode over the same levels | @ron_spread_boot | at most 10 ohm | drawn switch |
-| Bootstrap capacitor after one hold phase from empty | @boot_charge | at least 99% | drawn switch |
-| Full scale in boot mode against its tt value | @full_scale_boot | within 0.35% | drawn leaves |
-| Eight DC inputs with boot high from reset, largest code error | @dc_inputs_boot | within 1 LSB | drawn leaves |
-| Least margin of a switch device to its rating, same record | @boot_stress | at least 0 V (missed at ff_cold) | drawn leaves |
-| ENOB in boot mode, 2.49 MHz sine, 4096 conversions | @enob_boot | at least 7.0 bit | model |
-| SFDR in boot mode, same record | @sfdr_boot | at least 50 dBc | model |
+| Ron in boot mode, largest of 0.6, 0.9 and 1.2 V | 33.5 ohm | 47.6 ohm | 27.0 ohm | 21.5 ohm | at most 100 ohm | drawn switch |
+| Ron spread in boot mode over the same levels | 1.32 ohm | 2.22 ohm | 1.27 ohm | 0.69 ohm | at most 10 ohm | drawn switch |
+| Bootstrap capacitor after one hold phase from empty | 100% | 99.997% | 99.999% | 100% | at least 99% | drawn switch |
+| Full scale in boot mode against its tt value | 0 | +0.100% | +0.086% | -0.116% | within 0.35% | drawn leaves |
+| Eight DC inputs with boot high from reset, largest code error | 1 LSB | 1 LSB | 1 LSB | 1 LSB | within 1 LSB | drawn leaves |
+| Least margin of a switch device to its rating, same record | +0.066 V | +0.232 V | +0.217 V | -0.107 V | at least 0 V (missed at ff_cold) | drawn leaves |
+| ENOB in boot mode, 2.49 MHz sine, 4096 conversions | not reached | not reached | not reached | not reached | at least 7.0 bit | model |
+| SFDR in boot mode, same record | not reached | not reached | not reached | not reached | at least 50 dBc | model |
 
 The Ron rows come from the `switch_boot` bench, which measures Ron while tracking after a hold phase
 with real clock edges, and the DC and stress rows from the `dc_boot` bench, which starts with both
@@ -290,7 +293,8 @@ three attempts in doc/design_notes.md.
 
 ![Sampling switch Ron in both modes at every corner](plots/switch_ron_modes.png)
 
-![Model spectrum in boot mode at its lowest-ENOB corner](plots/model_boot_spectrum.png)
+The model's spectrum in boot mode is drawn by `make datasheet` from the `model_boot` records, which
+the CI run named above had not reached, so it is not shown here yet.
 
 ## CALIBRATION
 
@@ -327,10 +331,10 @@ reports (w - 1)/2 from its centre.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Reported value against its bin centre, codes 1 to 254, calibrated | @cal_centre | within 1/8 LSB | model |
-| The same over 20 mismatch samples | @cal_centre_mm | | | | within 1/8 LSB (missed) | model |
-| The same, raw code (16 x code + 8) | @raw_centre | | model |
-| INL of the calibrated value against the bin centres | @cal_inl | | model |
+| Reported value against its bin centre, codes 1 to 254, calibrated | 0.091 LSB | 0.084 LSB | 0.081 LSB | 0.082 LSB | within 1/8 LSB | model |
+| The same over 20 mismatch samples | 0.142 LSB (sample 3; 20 samples, 3 above 1/8 LSB) | | | | within 1/8 LSB (missed) | model |
+| The same, raw code (16 x code + 8) | 0.129 LSB | 0.340 LSB | 0.295 LSB | 0.309 LSB | | model |
+| INL of the calibrated value against the bin centres | 0.102 LSB | 0.092 LSB | 0.101 LSB | 0.091 LSB | | model |
 | Midscale procedure on transistors, codes 126 to 129 | 0.0625 LSB (raw 0.125) | 0.031 LSB (raw 0.094) | not run | 0.047 LSB (raw 0.156) | within 1/8 LSB | drawn leaves, `make calibrate` |
 
 The model rows come from the `model` bench, which servos all 255 codes, solves from the chosen codes,
@@ -358,5 +362,7 @@ scripts/plot_datasheet.py (`make datasheet`) writes the plots from the records o
 model's spectrum at its lowest-ENOB corner in each sampling mode, the spread of its DNL and INL over
 the 20 mismatch samples at tt, the 64 codes of the transistor sine at tt, the 20 offset samples at tt,
 the sampling switch's Ron in both modes at every corner, and the reported value of every code against
-its bin centre before and after calibration at tt. scripts/plot_layout.py
+its bin centre before and after calibration at tt. The offset histogram and the transistor spectrum
+at tt are still those of the CI run before the two modes, because the run named above had not
+reached those benches when the plots were drawn. scripts/plot_layout.py
 (`make layout_plot`) draws every drawn block and the core from build/layout/.
