@@ -66,7 +66,7 @@ four drawn leaves extracted.
 | SFDR, same record | 67.2 dBc | 68.4 dBc | 67.7 dBc | 64.4 dBc | at least 50 dBc | model |
 | DNL, end point, untrimmed, worst of 20 mismatch samples | 0.180 LSB (sample 2) | | | | within 0.5 LSB | model |
 | INL, end point, untrimmed, worst of 20 mismatch samples | 0.200 LSB (sample 2) | | | | within 1 LSB | model |
-| DNL without mismatch | 0.141 LSB | 0.143 LSB | 0.119 LSB | 0.202 LSB |
+| DNL without mismatch | 0.141 LSB | 0.143 LSB | 0.119 LSB | 0.202 LSB | | model |
 | INL without mismatch | 0.167 LSB | 0.135 LSB | 0.110 LSB | 0.169 LSB | | model |
 | Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | 0.067 LSB | 0.068 LSB | 0.051 LSB | 0.059 LSB | within 0.25 LSB | model |
 | Eight DC inputs, largest code error | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | drawn leaves |
