@@ -112,9 +112,9 @@ in `signoff/pending`.
 | switch_ron_boot, boot mode at 0.6, 0.9, 1.2 V | at most 100 ohm | 47.6 ohm | 52.4 ohm | ss_hot | drawn switch |
 | switch_ron_spread_boot | at most 10 ohm | 2.22 ohm | 7.78 ohm | ss_hot | drawn switch |
 | boot_charge, bootstrap capacitor after one hold from empty | at least 99% | 99.997% | 0.997% | ss_hot | drawn switch |
-| full_scale_boot, against its own tt value | within 0.35% | not reached | |  | drawn leaves |
-| dc_inputs_boot, boot high from reset, empty bootstrap capacitors | within 1 LSB | not reached | |  | drawn leaves |
-| boot_stress_margin, switch devices to their ratings | at least 0 V | not reached | |  (pending) | drawn leaves |
+| full_scale_boot, against its own tt value | within 0.35% | -0.116% | 0.234% | ff_cold | drawn leaves |
+| dc_inputs_boot, boot high from reset, empty bootstrap capacitors | within 1 LSB | 1 LSB | none | every corner | drawn leaves |
+| boot_stress_margin, switch devices to their ratings | at least 0 V | -0.107 V | missed | ff_cold (pending) | drawn leaves |
 | enob_boot, model in boot mode | at least 7.0 bit | not reached | |  | model |
 | sfdr_boot, same record | at least 50 dBc | not reached | |  | model |
 | cal_centre_error, calibrated value to bin centre, codes 1 to 254 | within 1/8 LSB | 0.091 LSB | 0.034 LSB | tt | model |
