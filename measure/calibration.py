@@ -21,6 +21,10 @@ class CalibrationError(ValueError):
     pass
 
 
+class RangeError(CalibrationError):
+    """A register needs a value outside its width."""
+
+
 def down_address(group):
     return 1 + group
 
@@ -102,40 +106,51 @@ def estimate_offsets():
     return np.array([code + 0.5 for code in range(CODES)])
 
 
-def registers_from_steps(steps):
+def limits():
+    """Lowest and highest value of each register, in address order."""
+    low = np.array([-2 ** (width(address) - 1) for address in range(REGISTERS)])
+    return low, -low - 1
+
+
+def registers_from_steps(steps, saturate=False):
     """Register values in 1/16 LSB: the offset, and each step's deviation from its binary weight.
 
     Each value is its fitted deviation rounded down or up. Rounded one at a time, the errors of the
     eight registers that a code sums can add to a quarter of an LSB, so the 2^15 choices are tried
     and the one that puts the estimates of codes 1 to 254 nearest to the bin centres of the fit is
-    kept."""
+    kept. A value outside its register's width fails, or with saturate is held at the end of the
+    range, as the choices are tried."""
     fitted = [transition(code, steps) for code in range(1, CODES)]
     centres = np.array([(low + high) / 2 + CODES // 2 for low, high in zip(fitted, fitted[1:])])
     deviations = (np.array(steps) - np.array(ideal_steps())) * RESOLUTION
     low = np.floor(deviations + 1e-9)
+    lowest, highest = limits()
     choices = (np.arange(2 ** REGISTERS)[:, None] >> np.arange(REGISTERS)) & 1
     rows = estimate_rows()[1:CODES - 1]
     worst = np.zeros(len(choices))
     for start in range(0, len(choices), 4096):
         chunk = low + choices[start:start + 4096]
+        if saturate:
+            chunk = np.clip(chunk, lowest, highest)
         estimates = chunk @ rows.T / RESOLUTION + estimate_offsets()[1:CODES - 1]
         worst[start:start + 4096] = np.abs(estimates - centres).max(axis=1)
-    values = [int(value) for value in low + choices[int(np.argmin(worst))]]
+    values = low + choices[int(np.argmin(worst))]
+    if saturate:
+        values = np.clip(values, lowest, highest)
     for address, value in enumerate(values):
-        limit = 2 ** (width(address) - 1)
-        if not -limit <= value < limit:
-            raise CalibrationError(f"register {address} needs {value}/16 LSB, outside its "
-                                   f"{width(address)} signed bits")
-    return values
+        if not lowest[address] <= value <= highest[address]:
+            raise RangeError(f"register {address} needs {int(value)}/16 LSB, outside its "
+                             f"{width(address)} signed bits")
+    return [int(value) for value in values]
 
 
-def solve(transitions, codes=CHOSEN_CODES):
+def solve(transitions, codes=CHOSEN_CODES, saturate=False):
     """The 15 register values, in address order, from the servoed transitions of codes in LSB."""
     levels = checked(transitions)
     missing = [code for code in codes if code not in levels]
     if missing:
         raise CalibrationError(f"no transition for codes {missing}")
-    return registers_from_steps(fit_steps({code: levels[code] for code in codes}))
+    return registers_from_steps(fit_steps({code: levels[code] for code in codes}), saturate)
 
 
 def register_words(registers):

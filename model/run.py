@@ -112,7 +112,13 @@ def model(folder):
     if edges:
         raise RecordError(f"{edges} servo estimates sit on the edge of their window")
     transitions = {code: level / LSB for code, level in servo.items()}
-    registers = calibration.solve({code: transitions[code] for code in calibration.CHOSEN_CODES})
+    chosen = {code: transitions[code] for code in calibration.CHOSEN_CODES}
+    try:
+        registers, saturated = calibration.solve(chosen), 0
+    except calibration.RangeError as error:
+        # The bank holds what it can, as a part would, and the calibrated figures show the rest.
+        print(f"model: {error}; the registers are saturated", file=sys.stderr)
+        registers, saturated = calibration.solve(chosen, saturate=True), 1
     words = calibration.register_words(registers)
     (folder / "calibration.txt").write_text("".join(f"{address} {word}\n" for address, word in enumerate(words)))
     run_model(folder, parameters, [f"+calibration={folder / 'calibration.txt'}", "+ramp"], log="calibrated.log")
@@ -140,6 +146,7 @@ def model(folder):
     figures = calibration_figures(transitions, registers, read_cal_codes(folder / "cal_codes.txt"))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cal_saturated = {saturated}")
 
 
 # BOOTSTRAPPED MODEL BENCH

@@ -45,12 +45,8 @@ module sar_control (
   logic       write_enable;            // latched while clk is high
   logic       write_clock;             // falls only on edges that take a write
   logic [14:0] bank_clock;             // gated, one a register
-  logic signed [13:0] sum;             // input estimate, 1/16 LSB
-  logic signed [13:0] step;
-  logic signed [13:0] result;          // sum with the last decision's half LSB
-  logic       adding;                  // a registered decision is added on this edge
-  logic [2:0] added_group;
-  logic       decided;                 // the decision registered on the last falling edge
+  logic signed [9:0] correction;       // offset and step deviations of this code, 1/16 LSB
+  logic signed [13:0] result;          // input estimate at the centre of its bin, 1/16 LSB
   logic       result_enable;           // latched while clk is high
   logic       result_clock;
   logic       writing;
@@ -208,31 +204,19 @@ module sar_control (
   end
 
   // CALIBRATED SUM
-  // Each decision is added one cycle after it is registered, so no adder sits behind cmp. It has a
-  // register of its own, because reading it back from the DAC state would load the flops that drive
-  // the DAC lines. A rising step adds its weight to the estimate and a falling step takes it away.
-  assign adding      = (cycle >= 4'd2) && (cycle <= FRAME_START) && !tester;
-  assign added_group = 3'(4'd8 - cycle);
+  // The nominal weights of a code r sum to 16r + 8 with the last half LSB, so only the offset and
+  // the deviation of each group's step are added. The sum reads data and the bank, which change
+  // once a frame at most, so it settles once a frame and draws no power between results.
+  always_comb begin
+    correction = 10'(cal_offset);
+    for (int g = 0; g < 7; g++)
+      if (data[g + 1])
+        correction = correction + 10'(cal_up[g]);
+      else
+        correction = correction - 10'(cal_down[g]);
+  end
 
-  always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n)
-      decided <= 1'b0;
-    else
-      decided <= cmp;
-
-  always_comb
-    if (decided)
-      step = (14'sd16 <<< added_group) + 14'(cal_up[added_group]);
-    else
-      step = -(14'sd16 <<< added_group) - 14'(cal_down[added_group]);
-
-  always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n)
-      sum <= '0;
-    else if (cycle == 4'd0)
-      sum <= 14'sd2048 + 14'(cal_offset);
-    else if (adding)
-      sum <= sum + step;
+  assign result = {6'b0, data, 4'b1000} + 14'(correction);
 
   // Address 15 holds no register, so a write there leaves the result valid.
   assign writing = cal_we && cal_addr != 4'd15;
@@ -246,11 +230,8 @@ module sar_control (
       written <= written || writing;
 
   // CALIBRATED RESULT
-  // valid is high for the cycle after a conversion's last decision. Its half LSB puts the estimate
-  // at the centre of its bin. The 14-bit sum saturates into the 12 bits of
-  // cal_code, whose clock is gated by valid, because it changes once a frame.
-  assign result = sum + (decided ? 14'sd8 : -14'sd8);
-
+  // valid is high for the cycle after a conversion's result is registered. The 14-bit sum
+  // saturates into the 12 bits of cal_code, whose clock is gated by valid.
   always_latch
     if (clk)
       result_enable = valid;

@@ -71,6 +71,13 @@ def test_value_out_of_its_width_fails():
         calibration.solve(servoed(offset=8.0))
 
 
+def test_saturated_value_sits_at_the_end_of_its_width():
+    registers = calibration.solve(servoed(down={4: 2.0}), saturate=True)
+    assert registers[down_address(4)] == 31
+    registers = calibration.solve(servoed(offset=-9.0, up={1: 0.25}), saturate=True)
+    assert registers[0] == -128 and registers[up_address(1)] == 4
+
+
 def test_rank_deficient_set_fails():
     # the upper half alone never switches group 6 down, so 128 codes still leave a step unsolved
     with pytest.raises(CalibrationError):
