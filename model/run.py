@@ -143,10 +143,17 @@ def model(folder):
         raise RecordError(f"{len(errors)} DC conversions, 8 expected")
     print(f"dc_error_lsb = {max(abs(error) for error in errors)}")
 
-    figures = calibration_figures(transitions, registers, read_cal_codes(folder / "cal_codes.txt"))
+    # A code that the ramp never read has no bin, so the calibrated figures are left unmeasured.
+    read = read_cal_codes(folder / "cal_codes.txt")
+    missing = [code for code in range(1, calibration.CODES - 1) if code not in read]
+    print(f"cal_missing_codes = {len(missing)}")
+    print(f"cal_saturated = {saturated}")
+    if missing:
+        print(f"model: the calibrated ramp never read codes {missing}; no calibrated figures", file=sys.stderr)
+        return
+    figures = calibration_figures(transitions, registers, read)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cal_saturated = {saturated}")
 
 
 # BOOTSTRAPPED MODEL BENCH

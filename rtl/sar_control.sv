@@ -45,7 +45,6 @@ module sar_control (
   logic       write_enable;            // latched while clk is high
   logic       write_clock;             // falls only on edges that take a write
   logic [14:0] bank_clock;             // gated, one a register
-  logic signed [9:0] correction;       // offset and step deviations of this code, 1/16 LSB
   logic signed [13:0] result;          // input estimate at the centre of its bin, 1/16 LSB
   logic       result_enable;           // latched while clk is high
   logic       result_clock;
@@ -205,18 +204,14 @@ module sar_control (
 
   // CALIBRATED SUM
   // The nominal weights of a code r sum to 16r + 8 with the last half LSB, so only the offset and
-  // the deviation of each group's step are added. The sum reads data and the bank, which change
-  // once a frame at most, so it settles once a frame and draws no power between results.
+  // the deviation of each group's step in its direction are added. The sum reads data and the bank,
+  // which change once a frame at most, so it settles once a frame and draws no power between
+  // results. Its terms are added as one carry-save tree, so that it settles within a cycle of data.
   always_comb begin
-    correction = 10'(cal_offset);
+    result = 14'({data, 4'b1000}) + 14'(cal_offset);
     for (int g = 0; g < 7; g++)
-      if (data[g + 1])
-        correction = correction + 10'(cal_up[g]);
-      else
-        correction = correction - 10'(cal_down[g]);
+      result = result + (data[g + 1] ? 14'(cal_up[g]) : -14'(cal_down[g]));
   end
-
-  assign result = {6'b0, data, 4'b1000} + 14'(correction);
 
   // Address 15 holds no register, so a write there leaves the result valid.
   assign writing = cal_we && cal_addr != 4'd15;
