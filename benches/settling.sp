@@ -9,10 +9,10 @@ Hokan-Monitor settling: residue at the latch input at the decision after the lar
 * second decision would be taken at the rising edge s + 36n, after the clock's 16 ns low phase. Group 0 moves at s + 160n to scale
 * the reading. Control outputs follow a clock edge by dl, the routed control's delay from the falling
 * edge of clk to its latest DAC line with the 5% derate, from flow/sta.tcl on the routed control with the
-* calibration logic: 4.32 ns at ss_n40C_1v60 (taken for both slow corners; 4.04 ns at ss_100C_1v60),
-* 2.22 ns at tt_025C_1v80 and 1.51 ns at ff_n40C_1v95.
+* calibration logic: 3.18 ns at ss_n40C_1v60 and 2.73 ns at ss_100C_1v60, where the constraints hold every
+* line to 3.2 ns, taken for both slow corners; 1.50 ns at tt_025C_1v80 and 1.02 ns at ff_n40C_1v95.
 .param lsb = 4.6875m s = 50n edge = 0.1n
-.param dl = {vdd < 1.7 ? 4.32n : vdd > 1.9 ? 1.51n : 2.22n}
+.param dl = {vdd < 1.7 ? 3.2n : vdd > 1.9 ? 1.02n : 1.50n}
 
 * INPUT
 * The ideal transition of code 192, so that group 6 brings the residue back to zero.

@@ -211,7 +211,7 @@ severity, the fix taken into the design, and the run that covers it.
        cmp, which arrives 2 ns after the rising edge and left 0.315 ns of slack at ss_n40C_1v60. A
        ripple adder after cmp takes about 3.2 ns there, and even a multiplexer between precomputed
        sums at least 0.55 ns.
-     - The sum adds each decision one cycle after it is registered, a 20 ns path, and cal_code has
-       its own cal_valid one cycle after valid.
+     - The sum is formed from the registered code (data), a 20 ns path to cal_code, which has its
+       own cal_valid one cycle after valid; nothing is added behind cmp.
      - ``setup_slack`` from the ``flow`` bench with the calibration logic; ``logic_bench`` (the sum
        against the bench's own reference, and the timing of cal_valid).

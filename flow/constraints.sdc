@@ -67,14 +67,12 @@ set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # DAC AND TRACKING
-# Group g steps by 2^g LSB, and the DAC and the preamplifier settle to 1/16 LSB of it in (g + 4) ln 2
-# time constants of 1.15 ns before the latch fires on the rising edge, 16 ns after the falling edge
-# that moves the group.
-for {set group 0} {$group < 7} {incr group} {
-    set settling [expr {($group + 4) * log(2) * 1.15}]
-    set_output_delay -clock clk -max $settling \
-        [get_ports "dac_p_rp[$group] dac_p_rn[$group] dac_n_rp[$group] dac_n_rn[$group]"]
-}
+# The settling bench starts every group 3.2 ns after the falling edge at the slow corners, and group g
+# then settles to 1/16 LSB of its step in (g + 4) ln 2 time constants of 1.15 ns, at most 8 ns of the
+# 16 ns low phase. So every line is held to 3.2 ns from the falling edge. Without this bound the
+# repair left a minimum inverter on a 0.1 pF line, 4.3 ns out.
+set_output_delay -clock clk -max [expr {20.0 - 0.2 - 4.0 - 3.2}] \
+    [get_ports {dac_p_rp[*] dac_p_rn[*] dac_n_rp[*] dac_n_rn[*]}]
 
 # trk and sample_boot get the group-6 budget. The preamplifier settles from its shorted inputs, so a
 # late start shrinks the first decision's overdrive without changing its sign.

@@ -188,8 +188,8 @@ The decision settling that it was set for holds with the 16 ns low phase.
 The control goes through the kit's stock OpenROAD flow (sky130hd) by flow/run.sh, with the
 constraints of flow/constraints.sdc. Each DAC group must leave the control in time to settle to
 1/16 LSB of its step before the next rising edge, and cmp arrives up to 2 ns after the rising edge.
-The calibrated sum adds each decision a cycle after it is registered, so the worst setup path still
-ends at a conversion register behind cmp (conv_rn[6]), and no adder lies on it.
+The calibrated sum is formed from the registered code, a cycle before cal_code takes it, so the
+worst setup path still ends at a conversion register behind cmp, and no adder lies on it.
 
 The self-checking bench checks conversions and tester mode around the model with its ideal core, and
 the two modes: each calibration register written through the port and seen in cal_code, a write at
@@ -309,9 +309,12 @@ port, one a clock, taken on a falling edge of clk. The codes near both ends are 
 sampled value bends slightly towards full scale, and steps fitted near midscale alone extrapolate
 that bend.
 
-During every conversion the control adds the step that each decision selects, one cycle after the
-decision is registered, so that no adder sits between cmp and its register. The sum is carried in
-14 bits and saturates into cal_code at 0 and 4095. cal_code is the input estimate in 1/16 LSB on the
+The nominal weights of a code r add up to 16r + 8 in 1/16 LSB, half an LSB included, so the control
+adds to 16r + 8 only the offset and, for each group, the deviation of the step that the code took:
+the rising step's where bit g + 1 of the code is 1, the falling step's where it is 0. The terms are
+gated by the registered code and summed in one carry-save tree in 14 bits, which settles once a
+frame, after data, and saturates into cal_code at 0 and 4095. No adder sits between cmp and its
+register, and the sum draws no power between results. cal_code is the input estimate in 1/16 LSB on the
 0 to 256 LSB scale, valid with cal_valid one cycle after valid. cal_valid stays low for a frame in
 which a register was written. With the reset values cal_code = 16 x data + 8.
 
