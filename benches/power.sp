@@ -24,7 +24,11 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n test_mode tc7 tc6 tc5 tc4 tc3 tc2 tc1
 * Every bench source but the signal, averaged over three frames by the post.
 .save v(valid) v(avdd_s) i(vavdd) v(dvdd_s) i(vdvdd) v(refp_s) i(vrefp) v(refn_s) i(vrefn)
 + v(bias_s) i(vbias) v(clk_s) i(vclk) v(rst_s) i(vrst) v(tester_s) i(vtester) v(boot_s) i(vboot)
-.tran 0.5n 1.2u
+* The control's 10k transistors come to 53k equations. KLU factors them about eight times faster
+* than the default solver, and the record starts at power-up, with every node at 0 V and reset
+* held, because the operating point of the control's latches takes longer than the whole transient.
+.option klu
+.tran 0.5n 1.2u uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -888,21 +888,57 @@ code inward), and CB charges from empty to at least 99.997% of avdd in one hold 
 ## Power bench with the calibration logic
 
 - Seen: the `power` bench, which runs the control as the kit's cells at transistor level, no longer
-  finishes within its 20 minutes. With the calibration bank, the sum and cal_code the control is 687
-  cells and 8787 transistors, against 198 and 2801 before.
-- Measured on the merged design at tt, on the shared machine beside other runs:
-  - the operating point took 13 minutes of dynamic gmin stepping, against 3.5 minutes for the same
-    deck with the control before calibration in its place;
-  - the transient had not reached 1.2 us after 55 more minutes (`signoff sim` with a limit of
-    120 minutes, stopped when CI started);
-  - with KLU as the solver and ngspice's default threads, the first 100 ns took 29 minutes,
-    operating point included;
-  - with the bank's enable latches reset through reset_n, so that the operating point holds no
-    free latch, the operating point was still not done after 6 minutes on several threads. The
-    latches are not the cause of the slow operating point, so that change was not kept.
-- The transient runs about eight times slower per nanosecond for three times the transistors, so
-  the extra time steps come from the new logic's own activity (the step multiplexer and the 14-bit
-  adder settle every cycle) rather than from its size alone. This is not shown yet.
-- Still open: `hokan:spec:power` stands in signoff/pending without a figure. The bench must be made
-  to finish (a shorter record, fewer simulated cells, or an adder that only moves when a decision is
-  added) before the calibration logic's power can be judged against the 100 uW budget.
+  finished within its 20 minutes. With the calibration bank, the sum and cal_code the control was 687
+  cells and 8787 transistors, against 198 and 2801 before. On the merged design the operating point
+  alone took 13 minutes of dynamic gmin stepping, and the transient had not reached 1.2 us after 55
+  more minutes (`signoff sim` with a longer limit, on the shared machine).
+- Cause 1: the free-running sum moved every cycle. Each decision's step was selected from the bank
+  and added one cycle after it was registered, so the select, the 14-bit adder and the sum's flops
+  switched at 50 MHz, and the simulator took small steps through all of it. Fix: the sum is formed
+  once a frame from the registered code (see "Calibrated sum from the registered code").
+- Cause 2: the size of the deck and the default solver. 10k transistors of the kit's BSIM4 model, with
+  its body and series nodes, are 52827 equations. Timed on the deck of the bench cut to 10 ns from
+  power-up, with ngspice's accounting (`rusage all`), one thread: 621 iterations in 246 s with the
+  default solver, 156 s of it reordering the matrix, against 29 s with KLU (21 s loading the
+  devices, 4 s factoring). Fix: the power deck uses KLU, and starts at power-up with reset held
+  (`uic`) instead of from an operating point, whose gmin stepping through the control's latches took
+  longer than the whole transient.
+
+## Calibrated sum from the registered code
+
+- Seen: after the sum was moved behind data, as a loop of seven conditional adds, the routed control
+  read -3.89 ns of setup slack at ss_n40C_1v60 (`flow/run.sh`), from a bank register through a chain
+  of about twenty full adders to cal_code.
+- Cause: the loop adds one term after another, so synthesis built one ripple chain through all of
+  them, about 1 ns a full adder at that corner.
+- Fix: every term is a selected deviation, added in one expression, which synthesis maps into one
+  carry-save tree and a single carry chain. Setup slack is met again, with cmp's paths the worst
+  (flow figures in the datasheet), for 803 cells against 736 with the chain.
+
+## DAC lines with the settling bench's delay
+
+- Seen: with the calibration logic moved behind data, the latest DAC line left the routed control
+  4.32 ns after the falling edge at ss_n40C_1v60, against 4.03 ns before, and `decision_settling`
+  read 0.0656 LSB at ss_hot against 0.0625 (`signoff sim signoff/hokan.toml settling --corner
+  ss_hot`, delay 4.32 ns). The line was dac_n_rn[5], driven into its 0.1 pF by a clkinv_1 behind
+  a buffer with a long run: 1.27 ns for the last gate.
+- Cause: each line's output delay in the constraints was its own settling budget, up to 7.8 ns out
+  for group 6, so the repair had no reason to size the last gate. The settling bench assumes one
+  delay for every line.
+- Fix: every DAC line is held to 3.2 ns from the falling edge, the plan's figure. The flow then
+  reads 3.18 ns at ss_n40C_1v60 and 2.73 ns at ss_100C_1v60, setup slack 0.022 ns, and
+  `decision_settling` 0.030 LSB at ss_hot with the bench at 3.2 ns. A bound of 4.0 ns gave 3.18 ns
+  as well, with 0.309 ns of setup slack.
+
+## Crossed DAC lines stopped the model bench
+
+- Seen: in the CI run of d65d0d4 the planted fault dac_lines_crossed was not caught: the model bench
+  exited with an error, "register 5 needs 128/16 LSB, outside its 6 signed bits", so enob had no
+  value instead of a failing one.
+- Cause: the model bench solved the calibration after the sine and refused any register value out
+  of its width, and it then refused a calibrated ramp with missing codes, both by stopping.
+- Fix: a value out of range is held at the end of its register's range, as a bank would hold it,
+  and the bench prints cal_saturated = 1. A code that the calibrated ramp never reads leaves the
+  calibrated figures unmeasured (cal_missing_codes), while enob, sfdr, dnl and inl are still printed.
+  On a patched copy at tt (`signoff sim signoff/hokan.toml model --corner tt --samples 0`): enob
+  3.94 bit, sfdr 30.7 dBc, 28 missing codes.
