@@ -24,8 +24,13 @@ def main():
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
     names = sources(path)
-    columns = read_columns(path, [f"v({name}_s)" for name in names] + [f"i(v{name})" for name in names] + ["v(valid)"])
-    edges = rising_edges(columns["time"], columns["v(valid)"], supply() / 2)
+    columns = read_columns(path, [f"v({name}_s)" for name in names] + [f"i(v{name})" for name in names]
+                           + ["v(valid)", "v(rst_s)"])
+    # The record starts at power-up, where valid can rise before reset is released.
+    released = next((t for t, v in zip(columns["time"], columns["v(rst_s)"]) if v >= supply() / 2), None)
+    if released is None:
+        raise RecordError(f"{path}: reset is never released")
+    edges = [edge for edge in rising_edges(columns["time"], columns["v(valid)"], supply() / 2) if edge > released]
     if len(edges) < CONVERSIONS + 2:
         raise RecordError(f"{len(edges)} conversions, {CONVERSIONS + 2} needed")
 

@@ -31,6 +31,12 @@ def test_power_bench_case(run_folder, capsys):
     assert float(printed["power_uw"]) == pytest.approx(223.5, abs=1e-3)
 
 
+def test_valid_before_reset_release_is_no_result(run_folder):
+    run_folder("power_reset_glitch.txt", "power.txt")
+    with pytest.raises(RecordError):
+        power_bench.main()
+
+
 def test_power_bench_without_record_fails(run_folder, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(RecordError):
