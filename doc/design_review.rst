@@ -183,9 +183,9 @@ severity, the fix taken into the design, and the run that covers it.
        (8 bits), 92 bits, and each register has its own clock, gated by its write enable through a
        latch, so the bank is clocked only when written. The control with calibration is budgeted at
        100 uW.
-     - ``power`` at tt with the calibration logic in the synthesised control, which does not finish
-       within its limit with the larger control and so gives no figure yet (signoff/pending); the
-       ``flow`` bench's figures with the bank (``setup_slack``, ``hold_slack``, ``flow_violations``).
+     - ``power`` at tt with the calibration logic in the synthesised control, at transistor level
+       (the control's share on dvdd is printed beside the total); the ``flow`` bench's figures with
+       the bank (``setup_slack``, ``hold_slack``, ``flow_violations``).
    * - 18
      - high
      - With the reset values cal_code runs from 8 to 4088, half an LSB from each end of 12 bits.

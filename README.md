@@ -64,16 +64,12 @@ doc/datasheet.md has every figure with its source.
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`) of commit d65d0d4 on a clean clone on
-2026-12-25, worst over the corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. That run
-had not finished when this was written: a row that reads "not reached" had not run in it yet, and
-none of its rows is judged here from an earlier run. The boot-mode rows switch_ron_boot to
-boot_stress_margin come instead from one `signoff sim` run of each bench at each corner on the same
-drawn leaves during design. Transistor figures run the four drawn
-leaves (DAC, sampling switch, track timing, comparator) as extracted netlists with the wiring of the
-extracted core; dc_inputs on the fully extracted core comes from signoff/hokan_core.toml in the same
-run. Each drawn leaf and the core pass DRC and LVS in their own configurations. Rows that miss stand
-in `signoff/pending`.
+Every figure below comes from the CI run (`.ci/run`) of commit dd100da on a clean clone on
+2026-12-25, worst over the corners tt, ss_hot, ss_cold and ff_cold unless a corner is named.
+Transistor figures run the four drawn leaves (DAC, sampling switch, track timing, comparator) as
+extracted netlists with the wiring of the extracted core; dc_inputs on the fully extracted core comes
+from signoff/hokan_core.toml in the same run. Each drawn leaf and the core pass DRC and LVS in their
+own configurations. Rows that miss stand in `signoff/pending`.
 
 | Row | Limit | Figure | Margin | Where | Source |
 |---|---|---|---|---|---|
@@ -81,42 +77,42 @@ in `signoff/pending`.
 | sfdr, same record | at least 50 dBc | 64.4 dBc | 14.4 dBc | ff_cold | model |
 | dnl, end point, untrimmed, 20 mismatch samples | within 0.5 LSB | 0.180 LSB (sample 2) | | tt | model |
 | inl, end point, untrimmed, 20 mismatch samples | within 1 LSB | 0.200 LSB (sample 2) | | tt | model |
-| servo_vs_ramp, all 255 codes | within 0.25 LSB | 0.068 LSB | 0.182 LSB | ss_hot | model |
+| servo_vs_ramp, all 255 codes | within 0.25 LSB | 0.067 LSB | 0.183 LSB | tt, ss_hot | model |
 | model_dc_inputs, eight DC inputs in 20 mismatch samples | within 1 LSB | 1 LSB (sample 2) | | tt | model |
 | agreement, codes 64, 128 and 192 in tester mode | within 0.5 LSB | 0.056 LSB | 0.444 LSB | ff_cold | model and drawn leaves |
 | dc_inputs, eight DC inputs | within 1 LSB | 0 LSB | 1 LSB | tt | drawn leaves |
 | dc_inputs on the fully extracted core | within 1 LSB | 0 LSB | 1 LSB | tt | extracted core |
-| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | not reached | | tt | drawn leaves |
-| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | not reached | | tt | drawn leaves |
-| power at 5 MS/s | at most 400 uW | no figure: the bench does not finish with the calibration logic | missed | tt (pending) | drawn leaves, control as cells |
+| dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | 1 LSB (sample 11) | none | tt | drawn leaves |
+| sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | 8.01 bit | 1.01 bit | tt | drawn leaves |
+| power at 5 MS/s | at most 400 uW | 333.6 uW | 66.4 uW | tt | drawn leaves, control as cells |
 | noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | 0.176 mV | 0.424 mV | ss_hot | drawn leaves |
-| kickback on a top plate | at most 1 mV (stretch 0.3) | 0.108 mV | 0.892 mV | tt (2 corners) | drawn leaves |
-| logic_bench, failed checks of 112220 | 0 | 0 | | | RTL around the model |
+| kickback on a top plate | at most 1 mV (stretch 0.3) | 0.223 mV | 0.777 mV | ff_cold | drawn leaves |
+| logic_bench, failed checks of 112214 | 0 | 0 | | | RTL around the model |
 | logic_reset, output bits unknown after reset | 0 | 0 | | | RTL |
-| flow_violations, routing and antenna | 0 | not reached | | | routed control |
-| setup_slack, slow corners, 5% derate | at least 0 | not reached ns | | ss_n40C_1v60 | routed control |
-| hold_slack, fast corner, 5% derate | at least 0 | not reached ns | | ff_n40C_1v95 | routed control |
-| full_scale, against its tt value | within 0.35% | not reached | |  | drawn leaves |
-| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | not reached | | tt | drawn leaves |
-| comparator_offset_mean, nominal | at most 0.5 mV | not reached | |  | drawn leaves |
+| flow_violations, routing and antenna | 0 | 0 | | | routed control |
+| setup_slack, slow corners, 5% derate | at least 0 | 0.022 ns | 0.022 ns | ss_n40C_1v60 | routed control |
+| hold_slack, fast corner, 5% derate | at least 0 | 0.125 ns | 0.125 ns | ff_n40C_1v95 | routed control |
+| full_scale, against its tt value | within 0.35% | +0.294% | 0.056% | ss_cold | drawn leaves |
+| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | 0.927 mV | 0.473 mV | tt | drawn leaves |
+| comparator_offset_mean, nominal | at most 0.5 mV | 0.047 mV | 0.453 mV | ff_cold | drawn leaves |
 | switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | 95.0 ohm | 5.0 ohm | ss_hot | drawn switch |
 | switch_ron_spread | at most 120 ohm | 39.5 ohm | 80.5 ohm | ss_hot | drawn switch |
-| headroom, least Vds - Vdsat in the comparator | at least 50 mV | not reached | |  | block schematics |
-| latch_decision, 0.2 mV at the input | at most 3 ns | not reached | |  | block schematics |
-| track_order, least gap between switch clock steps | at least 150 ps | not reached | |  | drawn leaves |
-| track_sequence, end of tracking to gates connected | at most 1500 ps | not reached | |  | drawn leaves |
-| decision_settling, residue after the largest DAC step | at most 1/16 LSB | not reached | |  | drawn leaves |
-| dac_step_error, half-group step against its weight | at most 1/16 LSB | not reached | |  | drawn DAC |
-| top_plate_load, array top plate and the longer run | at most 10 fF | not reached | |  (pending) | drawn DAC and core |
+| headroom, least Vds - Vdsat in the comparator | at least 50 mV | 158.5 mV | 108.5 mV | ss_cold | block schematics |
+| latch_decision, 0.2 mV at the input | at most 3 ns | 1.22 ns | 1.78 ns | ss_cold | block schematics |
+| track_order, least gap between switch clock steps | at least 150 ps | 166.5 ps | 16.5 ps | ff_cold | drawn leaves |
+| track_sequence, end of tracking to gates connected | at most 1500 ps | 1444.8 ps | 55.2 ps | ss_cold | drawn leaves |
+| decision_settling, residue after the largest DAC step | at most 1/16 LSB | 0.030 LSB | 0.032 LSB | ss_hot | drawn leaves |
+| dac_step_error, half-group step against its weight | at most 1/16 LSB | 0.048 LSB | 0.015 LSB | ff_cold | drawn DAC |
+| top_plate_load, array top plate and the longer run | at most 10 fF | 12.11 fF | missed | every corner (pending) | drawn DAC and core |
 | comparator_settling, tau of preamplifier and isolation stage | at most 1.15 ns | 1.72 ns | missed | ss_hot (pending, out of reach) | drawn leaves |
 | switch_ron_boot, boot mode at 0.6, 0.9, 1.2 V | at most 100 ohm | 47.6 ohm | 52.4 ohm | ss_hot | drawn switch |
 | switch_ron_spread_boot | at most 10 ohm | 2.22 ohm | 7.78 ohm | ss_hot | drawn switch |
 | boot_charge, bootstrap capacitor after one hold from empty | at least 99% | 99.997% | 0.997% | ss_hot | drawn switch |
-| full_scale_boot, against its own tt value | within 0.35% | -0.116% | 0.234% | ff_cold | drawn leaves |
+| full_scale_boot, against its own tt value | within 0.35% | -0.129% | 0.221% | ff_cold | drawn leaves |
 | dc_inputs_boot, boot high from reset, empty bootstrap capacitors | within 1 LSB | 1 LSB | none | every corner | drawn leaves |
 | boot_stress_margin, switch devices to their ratings | at least 0 V | -0.107 V | missed | ff_cold (pending) | drawn leaves |
-| enob_boot, model in boot mode | at least 7.0 bit | not reached | |  | model |
-| sfdr_boot, same record | at least 50 dBc | not reached | |  | model |
+| enob_boot, model in boot mode | at least 7.0 bit | 7.90 bit | 0.90 bit | ff_cold | model |
+| sfdr_boot, same record | at least 50 dBc | 67.4 dBc | 17.4 dBc | tt | model |
 | cal_centre_error, calibrated value to bin centre, codes 1 to 254 | within 1/8 LSB | 0.091 LSB | 0.034 LSB | tt | model |
 | cal_centre_error over 20 mismatch samples | within 1/8 LSB | 0.142 LSB (sample 3) | | tt (pending) | model |
 
@@ -160,6 +156,7 @@ OpenROAD flow into build/flow (about 12 minutes on a loaded machine with the cal
 
 CI runs `.ci/run`, which checks the tools and the kit, installs the Python packages of
 requirements.txt and calls `make test`. Before the two modes, the CI run on a clean clone took 35.5
-minutes of wall time. With them it is longer than the 30 minutes that CI aims at: the CI run of commit
-d65d0d4 on a clean clone spent 17 minutes on building and the other configurations' checks, and about
-45 minutes on the model bench's 24 runs alone, and had not finished when this was written.
+minutes of wall time. With them it is three times the 30 minutes that CI aims at: the CI run of commit
+dd100da on a clean clone with an empty HOME took 89.5 minutes and passed, of which the converter's
+rows took 71 minutes and its six planted faults 13. The model bench's 24 runs and the power bench
+(about 21 minutes alone, about 40 beside the other benches) are the longest.

@@ -16,11 +16,10 @@ wiring between them from the extraction of the assembled core (netlist/wires.spi
 inputs also run on the fully extracted core (signoff/hokan_core.toml). Each table says whether a
 figure comes from the model, from transistors (the four drawn leaves, extracted), from the fully
 extracted core or from the routed control. Figures come from the CI run (`.ci/run`, which runs
-`signoff run` on every configuration) of commit d65d0d4 on a clean clone on 2026-12-25 (the CI run
-below). That run had not finished when this was written, so a cell that reads "not reached" had not
-run in it yet. The boot-mode table takes its transistor rows from one `signoff sim` run of each bench
-at each corner on the same drawn leaves during design, the Ron plot from the same runs, and the long
-sine comes from `make sine_long` on the same day with the design before the two modes.
+`signoff run` on every configuration) of commit dd100da on a clean clone on 2026-12-25 (the CI run
+below). The Ron plot of the boot-mode section comes from one `signoff sim` run of the switch benches
+at each corner on the same drawn leaves during design, and the long sine from `make sine_long` on the
+same day with the design before the two modes.
 
 ## OPERATING CONDITIONS
 
@@ -68,31 +67,32 @@ four drawn leaves extracted.
 | INL, end point, untrimmed, worst of 20 mismatch samples | 0.200 LSB (sample 2) | | | | within 1 LSB | model |
 | DNL without mismatch | 0.141 LSB | 0.143 LSB | 0.119 LSB | 0.202 LSB | | model |
 | INL without mismatch | 0.167 LSB | 0.135 LSB | 0.110 LSB | 0.169 LSB | | model |
-| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | 0.067 LSB | 0.068 LSB | 0.051 LSB | 0.059 LSB | within 0.25 LSB | model |
+| Tester-mode transitions against a 128-step-per-LSB ramp, all 255 codes | 0.067 LSB | 0.067 LSB | 0.051 LSB | 0.059 LSB | within 0.25 LSB | model |
 | Eight DC inputs, largest code error | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | drawn leaves |
 | The same on the fully extracted core | 0 LSB | 0 LSB | 0 LSB | 0 LSB | within 1 LSB | extracted core |
-| The same over 20 mismatch samples | not reached | | | | within 1 LSB in every sample | drawn leaves |
+| The same over 20 mismatch samples | 1 LSB (sample 11) | | | | within 1 LSB in every sample | drawn leaves |
 | The same over 20 mismatch samples, offset and noise included | 1 LSB (sample 2) | | | | within 1 LSB in every sample | model |
-| ENOB, 2.42 MHz sine, 64 conversions, no device noise | not reached | not run | not run | not run | at least 7.0 bit | drawn leaves |
-| SNDR and SFDR, same run | not reached, not reached | | | | | drawn leaves |
+| ENOB, 2.42 MHz sine, 64 conversions, no device noise | 8.01 bit | not run | not run | not run | at least 7.0 bit | drawn leaves |
+| SNDR and SFDR, same run | 50.0 dB, 57.4 dBc | | | | | drawn leaves |
 | ENOB, 2.48 MHz sine, 256 conversions, no device noise | 7.84 bit | 7.86 bit | not run | 7.96 bit | | drawn leaves, `make sine_long` |
 | SNDR and SFDR, same run | 49.0 dB, 61.2 dBc | 49.1 dB, 57.8 dBc | | 49.7 dB, 62.2 dBc | | drawn leaves, `make sine_long` |
 | HD2, HD3, largest of HD4 and HD5, same run | -75.1, -65.4, -75.1 dBc | -76.3, -75.3, -68.8 dBc | | -75.5, -73.8, -74.7 dBc | | drawn leaves, `make sine_long` |
-| Power at 5 MS/s, bench sources but the signal | no figure (bench does not finish) | not run | not run | not run | at most 400 uW | drawn leaves, control as cells |
-| Full scale against its tt value | not reached | not reached | not reached | not reached | within 0.35% | drawn leaves |
+| Power at 5 MS/s, bench sources but the signal | 333.6 uW | not run | not run | not run | at most 400 uW | drawn leaves, control as cells |
+| Full scale against its tt value | +0.020% | +0.258% | +0.294% | -0.202% | within 0.35% | drawn leaves |
 
 DC inputs: both ends, the centres of codes 5 and 250, and the centres of codes 37, 101, 150 and 201.
-The power row has no figure with the calibration logic in the control. The control grew from 2801 to
-8787 transistors, and ngspice needed 13 minutes for the operating point and had not reached the end
-of the 1.2 us record after 55 more minutes, against the bench's 20 minutes, so the row stands in
-signoff/pending. Before the calibration logic the same bench read 327.4 uW at tt (avdd 188.9 uW, dvdd
-85.6 uW, vrefp 13.9 uW, vrefn 20.7 uW, ibias 18.2 uW). The long sine is outside CI, from one
+The power row is from the `power` bench at tt, with the control as the kit's cells at transistor level
+(803 cells, 9890 transistors): 333.6 uW, of which avdd 190.3 uW, dvdd (the control) 90.6 uW, vrefp
+13.8 uW, vrefn 20.6 uW and ibias 18.2 uW, averaged over three frames after the first result. The
+deck starts at power-up with reset held and runs on KLU; one run takes about 21 minutes. Before the
+two modes the same bench read 327.4 uW (avdd 188.9 uW, dvdd 85.6 uW). The long sine is outside CI, from one
 `make sine_long` on 2026-12-25 with the design before the two modes: a 64-point record
 cannot tell the converter from an ideal quantiser, whose SFDR reads anywhere from 54 to 58 dBc in it.
 In the 256-point record the largest spur at ss_hot (57.8 dBc) is no harmonic below the fifth.
 
 The transistor-level converter benches run the control in co-simulation, with about 0.2 ns from a
-clock edge to a DAC line. The routed control takes up to 4.03 ns at the slow corners. The `settling`
+clock edge to a DAC line. The routed control takes up to 3.18 ns at the slow corners, where its
+constraints hold every DAC line to 3.2 ns. The `settling`
 bench and so the model carry the routed delay, and with the 16 ns low phase the residue at the
 decision after the largest step stays within 1/16 LSB at every corner (COMPARATOR).
 
@@ -136,7 +136,7 @@ the table below is from the CI run.
 | Comparator threshold at the converter input | -0.016 mV | 0.016 mV | 0.016 mV | -0.047 mV | `offset` bench |
 | Comparator noise at the converter input, rms | 0.194 mV | 0.208 mV | 0.136 mV | 0.162 mV | `noise` bench over the plate gain |
 | Sampled noise, rms | 0.052 mV | 0.052 mV | 0.037 mV | 0.051 mV | 2kT/C of the measured plate capacitance |
-| Residue at the decision after the largest step | 0.001 LSB | 0.054 LSB | 0.040 LSB | 0.001 LSB | `settling` bench |
+| Residue at the decision after the largest step | 0.001 LSB | 0.030 LSB | 0.022 LSB | 0.001 LSB | `settling` bench |
 | Kickback left on the plates, differential | 0.003 mV | 0.003 mV | 0.006 mV | 0.005 mV | `kickback` bench |
 | Full scale against ideal | -0.033% | +0.285% | +0.343% | -0.223% | DAC steps over the sampled gain |
 | Sampling aperture at mid-scale | 138 ps | 300 ps | 277 ps | 57 ps | ramp frames of the model's own deck |
@@ -155,13 +155,13 @@ the previous decision, the worse case.
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Input-referred noise, estimate from .noise | 0.160 mV | 0.176 mV | 0.114 mV | 0.128 mV | at most 0.6 mV (stretch 0.4 mV) | drawn leaves |
-| Kickback, peak on a top plate | 0.108 mV | 0.056 mV | not reached | not reached | at most 1 mV (stretch 0.3 mV) | drawn leaves |
-| Offset sigma at the converter input, 20 mismatch samples | not reached | | | | at most 1.4 mV | drawn leaves |
-| Nominal offset at the converter input | not reached | not reached | not reached | not reached | at most 0.5 mV | drawn leaves |
+| Kickback, peak on a top plate | 0.108 mV | 0.056 mV | 0.075 mV | 0.223 mV | at most 1 mV (stretch 0.3 mV) | drawn leaves |
+| Offset sigma at the converter input, 20 mismatch samples | 0.927 mV | | | | at most 1.4 mV | drawn leaves |
+| Nominal offset at the converter input | 0.016 mV | 0.016 mV | 0.016 mV | 0.047 mV | at most 0.5 mV | drawn leaves |
 | Preamplifier and isolation stage time constant | 1.38 ns | 1.72 ns | 1.59 ns | 1.09 ns | at most 1.15 ns (missed, out of reach) | drawn leaves |
-| Residue after the largest DAC step at the decision, routed control delay | not reached | not reached | not reached | not reached | at most 1/16 LSB | drawn leaves |
-| Least Vds - Vdsat of the static devices | not reached | not reached | not reached | not reached | at least 50 mV | block schematics |
-| Latch decision for 0.2 mV | not reached | not reached | not reached | not reached | at most 3 ns | block schematics |
+| Residue after the largest DAC step at the decision, routed control delay | 0.001 LSB | 0.030 LSB | 0.022 LSB | 0.001 LSB | at most 1/16 LSB | drawn leaves |
+| Least Vds - Vdsat of the static devices | 181.8 mV | 160.8 mV | 158.5 mV | 199.8 mV | at least 50 mV | block schematics |
+| Latch decision for 0.2 mV | 0.77 ns | 1.14 ns | 1.22 ns | 0.56 ns | at most 3 ns | block schematics |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench integrates the
 .noise of the extracted preamplifier and isolation stage referred to the input, and adds the latch's
@@ -176,18 +176,20 @@ The decision settling that it was set for holds with the 16 ns low phase.
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| Failed checks of the self-checking bench (112220 checks) | 0 | 0 | RTL around the model |
+| Failed checks of the self-checking bench (112214 checks) | 0 | 0 | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | RTL in Icarus |
-| Routing and antenna violations | not reached | 0 | routed control |
-| Worst setup slack, slow corners, 5% derate | not reached ns | at least 0 | routed control |
-| Worst hold slack, fast corner, 5% derate | not reached ns | at least 0 | routed control |
-| Latest DAC line after the falling edge of clk, slow corners, 5% derate | not reached ns | 3.2 ns in the plan (missed) | routed control |
-| Cells and transistors, synthesised | 687 cells, 8787 transistors | | `make control` |
-| Area, routed | 11968 um2 cells in a 167 x 167 um die, 45% utilisation | | routed control |
+| Routing and antenna violations | 0 | 0 | routed control |
+| Worst setup slack, slow corners, 5% derate | 0.022 ns | at least 0 | routed control |
+| Worst hold slack, fast corner, 5% derate | 0.125 ns | at least 0 | routed control |
+| Latest DAC line after the falling edge of clk, slow corners, 5% derate | 3.18 ns | 3.2 ns, held by the constraints | routed control, `flow/run.sh` by hand |
+| Cells and transistors, synthesised | 803 cells, 9890 transistors | | `make control` |
+| Area, routed | 13155 um2 cells in a 173 x 173 um die, 46% utilisation | | routed control |
+| Power of the control at tt, three frames | 90.6 uW | 100 uW in the plan | control as cells, `power` bench |
 
 The control goes through the kit's stock OpenROAD flow (sky130hd) by flow/run.sh, with the
-constraints of flow/constraints.sdc. Each DAC group must leave the control in time to settle to
-1/16 LSB of its step before the next rising edge, and cmp arrives up to 2 ns after the rising edge.
+constraints of flow/constraints.sdc. Every DAC line must leave the control within 3.2 ns of the
+falling edge at the slow corners, as the settling bench assumes, and cmp arrives up to 2 ns after
+the rising edge.
 The calibrated sum is formed from the registered code, a cycle before cal_code takes it, so the
 worst setup path still ends at a conversion register behind cmp, and no adder lies on it.
 
@@ -200,12 +202,11 @@ saturated), and a change of boot at every cycle of a frame, which reaches the sa
 as the next frame starts tracking.
 
 The calibration bank draws no clock power between writes, because each register has its own clock,
-gated by its write. The control's power with the calibration logic has no transistor figure: the
-power bench, which runs the synthesised control as the kit's cells at transistor level, does not
-finish within its limit with the larger control (see CONVERTER). The settling bench takes the routed
-delay to the latest DAC line at each corner (4.03, 2.08 and 1.41 ns at the slow, typical and fast
-corners, from flow/sta.tcl on the routed control with the calibration logic), which is later than
-the plan's 3.2 ns but still leaves the residue within 1/16 LSB at ss_hot.
+gated by its write, and the calibrated sum moves once a frame. The control draws 90.6 uW at tt in the
+`power` bench, against 85.6 uW before the two modes and the plan's 100 uW. The settling bench takes
+the routed delay to the latest DAC line at each corner: 3.2 ns at the slow corners, which the
+constraints hold (3.18 ns at ss_n40C_1v60 and 2.73 ns at ss_100C_1v60 as routed), 1.50 ns at tt and
+1.02 ns at the fast corner, from flow/sta.tcl on the routed control.
 
 ## LAYOUT
 
@@ -244,10 +245,10 @@ corner (`dac_step` bench).
 |---|---|---|---|---|---|---|
 | Switch Ron, largest of 0.6, 0.9 and 1.2 V | 57.7 ohm | 95.0 ohm | 69.2 ohm | 33.1 ohm | at most 100 ohm | drawn switch |
 | Switch Ron spread over the same levels | 19.8 ohm | 39.5 ohm | 36.8 ohm | 9.4 ohm | at most 120 ohm | drawn switch |
-| Least gap between switch clock steps | not reached | not reached | not reached | not reached | at least 150 ps | drawn leaves |
-| End of tracking to gates connected | not reached | not reached | not reached | not reached | at most 1500 ps | drawn leaves |
-| Half-group step against its weight, largest | not reached | not reached | not reached | not reached | at most 1/16 LSB | drawn DAC |
-| Top plate and the longer run, to quiet nets | not reached | not reached | not reached | not reached | at most 10 fF (missed) | drawn DAC and core |
+| Least gap between switch clock steps | 227.1 ps | 320.4 ps | 345.4 ps | 166.5 ps | at least 150 ps | drawn leaves |
+| End of tracking to gates connected | 992.9 ps | 1409.7 ps | 1444.8 ps | 732.9 ps | at most 1500 ps | drawn leaves |
+| Half-group step against its weight, largest | 0.040 LSB | 0.033 LSB | 0.033 LSB | 0.048 LSB | at most 1/16 LSB | drawn DAC |
+| Top plate and the longer run, to quiet nets | 12.11 fF | 12.11 fF | 12.11 fF | 12.11 fF | at most 10 fF (missed) | drawn DAC and core |
 
 ## BOOTSTRAPPED SAMPLING
 
@@ -272,11 +273,11 @@ nominal voltage plus 10% (1.98 V, 3.63 V and 5.5 V).
 | Ron in boot mode, largest of 0.6, 0.9 and 1.2 V | 33.5 ohm | 47.6 ohm | 27.0 ohm | 21.5 ohm | at most 100 ohm | drawn switch |
 | Ron spread in boot mode over the same levels | 1.32 ohm | 2.22 ohm | 1.27 ohm | 0.69 ohm | at most 10 ohm | drawn switch |
 | Bootstrap capacitor after one hold phase from empty | 100% | 99.997% | 99.999% | 100% | at least 99% | drawn switch |
-| Full scale in boot mode against its tt value | 0 | +0.100% | +0.086% | -0.116% | within 0.35% | drawn leaves |
+| Full scale in boot mode against its tt value | -0.002% | +0.097% | +0.086% | -0.129% | within 0.35% | drawn leaves |
 | Eight DC inputs with boot high from reset, largest code error | 1 LSB | 1 LSB | 1 LSB | 1 LSB | within 1 LSB | drawn leaves |
 | Least margin of a switch device to its rating, same record | +0.066 V | +0.232 V | +0.217 V | -0.107 V | at least 0 V (missed at ff_cold) | drawn leaves |
-| ENOB in boot mode, 2.49 MHz sine, 4096 conversions | not reached | not reached | not reached | not reached | at least 7.0 bit | model |
-| SFDR in boot mode, same record | not reached | not reached | not reached | not reached | at least 50 dBc | model |
+| ENOB in boot mode, 2.49 MHz sine, 4096 conversions | 7.91 bit | 7.90 bit | 7.92 bit | 7.90 bit | at least 7.0 bit | model |
+| SFDR in boot mode, same record | 67.4 dBc | 67.8 dBc | 69.0 dBc | 67.6 dBc | at least 50 dBc | model |
 
 The Ron rows come from the `switch_boot` bench, which measures Ron while tracking after a hold phase
 with real clock edges, and the DC and stress rows from the `dc_boot` bench, which starts with both
@@ -293,8 +294,7 @@ three attempts in doc/design_notes.md.
 
 ![Sampling switch Ron in both modes at every corner](plots/switch_ron_modes.png)
 
-The model's spectrum in boot mode is drawn by `make datasheet` from the `model_boot` records, which
-the CI run named above had not reached, so it is not shown here yet.
+![Model spectrum in boot mode at its lowest-ENOB corner](plots/model_boot_spectrum.png)
 
 ## CALIBRATION
 
@@ -304,7 +304,8 @@ transitions of 27 codes in tester mode: 128, 64, 192, 128 +- 2^g, 2^g and 256 - 
 measure/calibration.py fits the offset and the 14 half-group steps (group 6 to 0, falling and rising)
 to them by least squares, and rounds the 15 register values jointly, so that the reported value of
 every code lands nearest the centre of its fitted bin. A set of codes that leaves a step unsolved, or
-a value that does not fit its register, is refused. The host then writes the registers through the
+a value that does not fit its register, is refused; the model bench then holds such a value at the
+end of its register's range, as the bank would, and reports cal_saturated = 1. The host then writes the registers through the
 port, one a clock, taken on a falling edge of clk. The codes near both ends are needed because the
 sampled value bends slightly towards full scale, and steps fitted near midscale alone extrapolate
 that bend.
@@ -337,7 +338,7 @@ reports (w - 1)/2 from its centre.
 | Reported value against its bin centre, codes 1 to 254, calibrated | 0.091 LSB | 0.084 LSB | 0.081 LSB | 0.082 LSB | within 1/8 LSB | model |
 | The same over 20 mismatch samples | 0.142 LSB (sample 3; 20 samples, 3 above 1/8 LSB) | | | | within 1/8 LSB (missed) | model |
 | The same, raw code (16 x code + 8) | 0.129 LSB | 0.340 LSB | 0.295 LSB | 0.309 LSB | | model |
-| INL of the calibrated value against the bin centres | 0.102 LSB | 0.092 LSB | 0.101 LSB | 0.091 LSB | | model |
+| INL of the calibrated value against the bin centres | 0.102 LSB | 0.092 LSB | 0.098 LSB | 0.091 LSB | | model |
 | Midscale procedure on transistors, codes 126 to 129 | 0.0625 LSB (raw 0.125) | 0.031 LSB (raw 0.094) | not run | 0.047 LSB (raw 0.156) | within 1/8 LSB | drawn leaves, `make calibrate` |
 
 The model rows come from the `model` bench, which servos all 255 codes, solves from the chosen codes,
