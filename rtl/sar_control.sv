@@ -49,7 +49,7 @@ module sar_control (
   logic       result_enable;           // latched while clk is high
   logic       result_clock;
   logic       writing;
-  logic       written;                 // a register was written while this frame's sum was formed
+  logic       written;                 // a register was written during this frame
 
   // RESET SYNCHRONISER
   always_ff @(negedge clk or negedge rst_n)
@@ -206,7 +206,8 @@ module sar_control (
   // The nominal weights of a code r sum to 16r + 8 with the last half LSB, so only the offset and
   // the deviation of each group's step in its direction are added. The sum reads data and the bank,
   // which change once a frame at most, so it settles once a frame and draws no power between
-  // results. Its terms are added as one carry-save tree, so that it settles within a cycle of data.
+  // results. It is written as one sum of selected terms, which synthesis maps to one carry-save tree,
+  // so that it settles within a cycle of data; a chain of conditional adds ripples through all seven.
   always_comb begin
     result = 14'({data, 4'b1000}) + 14'(cal_offset);
     for (int g = 0; g < 7; g++)
