@@ -864,9 +864,12 @@ code inward), and CB charges from empty to at least 99.997% of avdd in one hold 
 - Note that with the registers chosen for the bin centres, a large step error does not come back as
   its own register value: the rounding spreads up to 1/16 LSB into other registers where that
   narrows the worst centre error. Step errors up to 1/8 LSB come back exactly.
-- The bootstrapped model bench (`model_boot`) runs its sampling deck with boot high. Until the
-  bootstrapped switch is built, the boot pin reaches the analog core but not the switch, so its
-  figures equal those of the model bench.
+- The bootstrapped model bench (`model_boot`) runs its sampling deck with boot high and gives only
+  the sine figures (enob_boot, sfdr_boot). The calibration has not been run in boot mode, so whether
+  the flatter switch gives the row its margin is not known.
+- In the CI run of dd100da, with the 27 codes and joint rounding: 0.091 LSB at tt, 0.084 at ss_hot,
+  0.081 at ss_cold and 0.082 at ff_cold, and 0.072 to 0.142 LSB over the 20 samples at tt, above
+  1/8 LSB in samples 1, 3 and 11.
 
 ## Calibration bench on transistors
 
