@@ -70,7 +70,8 @@ set_false_path -hold -from [get_ports rst_n]
 # The settling bench starts every group 3.2 ns after the falling edge at the slow corners, and group g
 # then settles to 1/16 LSB of its step in (g + 4) ln 2 time constants of 1.15 ns, at most 8 ns of the
 # 16 ns low phase. So every line is held to 3.2 ns from the falling edge. Without this bound the
-# repair left a minimum inverter on a 0.1 pF line, 4.3 ns out.
+# repair left a minimum inverter on a 0.1 pF line, 4.3 ns out. The 0.2 ns gives back the clock
+# uncertainty that the setup check also takes, so the bound is 3.2 ns after the 4 ns high phase.
 set_output_delay -clock clk -max [expr {20.0 - 0.2 - 4.0 - 3.2}] \
     [get_ports {dac_p_rp[*] dac_p_rn[*] dac_n_rp[*] dac_n_rn[*]}]
 

@@ -27,10 +27,11 @@ def main():
     columns = read_columns(path, [f"v({name}_s)" for name in names] + [f"i(v{name})" for name in names]
                            + ["v(valid)", "v(rst_s)"])
     # The record starts at power-up, where valid can rise before reset is released.
-    released = next((t for t, v in zip(columns["time"], columns["v(rst_s)"]) if v >= supply() / 2), None)
+    threshold = supply() / 2
+    released = next((t for t, v in zip(columns["time"], columns["v(rst_s)"]) if v >= threshold), None)
     if released is None:
         raise RecordError(f"{path}: reset is never released")
-    edges = [edge for edge in rising_edges(columns["time"], columns["v(valid)"], supply() / 2) if edge > released]
+    edges = [edge for edge in rising_edges(columns["time"], columns["v(valid)"], threshold) if edge > released]
     if len(edges) < CONVERSIONS + 2:
         raise RecordError(f"{len(edges)} conversions, {CONVERSIONS + 2} needed")
 
