@@ -206,7 +206,8 @@ gated by its write, and the calibrated sum moves once a frame. The control draws
 `power` bench, against 85.6 uW before the two modes and the plan's 100 uW. The settling bench takes
 the routed delay to the latest DAC line at each corner: 3.2 ns at the slow corners, which the
 constraints hold (3.18 ns at ss_n40C_1v60 and 2.73 ns at ss_100C_1v60 as routed), 1.50 ns at tt and
-1.02 ns at the fast corner, from flow/sta.tcl on the routed control.
+1.02 ns at the fast corner, from flow/sta.tcl on the control of one `flow/run.sh` run by hand on
+2026-12-25, whose setup and hold slacks equal those of the CI run.
 
 ## LAYOUT
 

@@ -906,6 +906,10 @@ code inward), and CB charges from empty to at least 99.997% of avdd in one hold 
   devices, 4 s factoring). Fix: the power deck uses KLU, and starts at power-up with reset held
   (`uic`) instead of from an operating point, whose gmin stepping through the control's latches took
   longer than the whole transient.
+- Seen with that fix: in the first record from power-up, valid rose through half the supply at 6 ps,
+  before reset was released, and the post took it for the first result, so its three frames started
+  one frame early. Fix: the post counts only results after reset is released (v(rst_s)), with a test
+  case of such an edge; the record of that run then read 333.6 uW against 335.4 uW.
 
 ## Calibrated sum from the registered code
 
