@@ -215,3 +215,9 @@ severity, the fix taken into the design, and the run that covers it.
        own cal_valid one cycle after valid; nothing is added behind cmp.
      - ``setup_slack`` from the ``flow`` bench with the calibration logic; ``logic_bench`` (the sum
        against the bench's own reference, and the timing of cal_valid).
+   * - 21
+     - high
+     - The ``power`` bench runs the kit's plain cell netlists, without junction areas or cell wiring,
+       so the control reads half its drawn power and the power row fails at tt.
+     - None yet.
+     - ``power`` on the extracted macro (pending).

@@ -84,7 +84,7 @@ own configurations. Rows that miss stand in `signoff/pending`.
 | dc_inputs on the fully extracted core | within 1 LSB | 0 LSB | 1 LSB | tt | extracted core |
 | dc_inputs_mismatch, the same in 20 mismatch samples | within 1 LSB | 1 LSB (sample 11) | none | tt | drawn leaves |
 | sine_tt, ENOB of a 2.42 MHz sine, 64 conversions | at least 7.0 bit | 8.01 bit | 1.01 bit | tt | drawn leaves |
-| power at 5 MS/s | at most 400 uW | 333.6 uW | 66.4 uW | tt | drawn leaves, control as cells |
+| power at 5 MS/s | at most 400 uW | 333.6 uW with the kit's plain cell netlists | fails at tt with the control's cells as drawn | tt (pending) | drawn leaves, control as the kit's plain cell netlists |
 | noise, estimate from .noise | at most 0.6 mV (stretch 0.4) | 0.176 mV | 0.424 mV | ss_hot | drawn leaves |
 | kickback on a top plate | at most 1 mV (stretch 0.3) | 0.223 mV | 0.777 mV | ff_cold | drawn leaves |
 | logic_bench, failed checks of 112214 | 0 | 0 | | | RTL around the model |
@@ -93,7 +93,7 @@ own configurations. Rows that miss stand in `signoff/pending`.
 | setup_slack, slow corners, 5% derate | at least 0 | 0.022 ns | 0.022 ns | ss_n40C_1v60 | routed control |
 | hold_slack, fast corner, 5% derate | at least 0 | 0.125 ns | 0.125 ns | ff_n40C_1v95 | routed control |
 | full_scale, against its tt value | within 0.35% | +0.294% | 0.056% | ss_cold | drawn leaves |
-| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | 0.927 mV | 0.473 mV | tt | drawn leaves |
+| comparator_offset, at the converter input, 20 samples | sigma at most 1.4 mV | 0.927 mV (1.12 mV over 100 samples, `make offset100`) | 0.473 mV | tt | drawn leaves |
 | comparator_offset_mean, nominal | at most 0.5 mV | 0.047 mV | 0.453 mV | ff_cold | drawn leaves |
 | switch_ron, sampling switch at 0.6, 0.9, 1.2 V | at most 100 ohm | 95.0 ohm | 5.0 ohm | ss_hot | drawn switch |
 | switch_ron_spread | at most 120 ohm | 39.5 ohm | 80.5 ohm | ss_hot | drawn switch |

@@ -28,7 +28,7 @@ same day with the design before the two modes.
 | Supply avdd, dvdd | 1.62 to 1.98 V, 1.80 V typical |
 | Temperature | -40 to 85 C |
 | Clock | 50 MHz, high for 4 ns and low for 16 ns; one conversion every 10 cycles (5 MS/s) |
-| Input | vinp, vinn at 0.9 V common mode, 1.2 Vpp differential full scale; 1 LSB = 4.69 mV |
+| Input | vinp, vinn at 0.9 V common mode, 1.2 Vpp differential full scale; 1 LSB = 4.69 mV. The rows hold with each input driven through 50 ohm, and the top plates (plate capacitance in the MODEL table) track for two clock cycles, 40 ns |
 | References | vrefp 1.20551 V, vrefn 0.59449 V (Vr = 0.6110 V), the same at every corner, 100 ohm source each |
 | Bias | 10 uA into ibias |
 | Corners simulated | tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C); resistors and capacitors high at the slow corners, low at the fast one |
@@ -77,18 +77,22 @@ four drawn leaves extracted.
 | ENOB, 2.48 MHz sine, 256 conversions, no device noise | 7.84 bit | 7.86 bit | not run | 7.96 bit | | drawn leaves, `make sine_long` |
 | SNDR and SFDR, same run | 49.0 dB, 61.2 dBc | 49.1 dB, 57.8 dBc | | 49.7 dB, 62.2 dBc | | drawn leaves, `make sine_long` |
 | HD2, HD3, largest of HD4 and HD5, same run | -75.1, -65.4, -75.1 dBc | -76.3, -75.3, -68.8 dBc | | -75.5, -73.8, -74.7 dBc | | drawn leaves, `make sine_long` |
-| Power at 5 MS/s, bench sources but the signal | 333.6 uW | not run | not run | not run | at most 400 uW | drawn leaves, control as cells |
+| Power at 5 MS/s, bench sources but the signal | fails at tt with the control's cells as drawn; 333.6 uW with the kit's plain cell netlists | not run | not run | not run | at most 400 uW | drawn leaves, control as the kit's plain cell netlists |
 | Full scale against its tt value | +0.020% | +0.258% | +0.294% | -0.202% | within 0.35% | drawn leaves |
 
 DC inputs: both ends, the centres of codes 5 and 250, and the centres of codes 37, 101, 150 and 201.
-The power row is from the `power` bench at tt, with the control as the kit's cells at transistor level
-(803 cells, 9890 transistors): 333.6 uW, of which avdd 190.3 uW, dvdd (the control) 90.6 uW, vrefp
-13.8 uW, vrefn 20.6 uW and ibias 18.2 uW, averaged over three frames after the first result. The
-deck starts at power-up with reset held and runs on KLU; one run takes about 21 minutes. Before the
-two modes the same bench read 327.4 uW (avdd 188.9 uW, dvdd 85.6 uW). The long sine is outside CI, from one
-`make sine_long` on 2026-12-25 with the design before the two modes: a 64-point record
-cannot tell the converter from an ideal quantiser, whose SFDR reads anywhere from 54 to 58 dBc in it.
-In the 256-point record the largest spur at ss_hot (57.8 dBc) is no harmonic below the fifth.
+The power figure is from the `power` bench at tt, with the control as the kit's plain cell netlists
+at transistor level (803 cells, 9890 transistors): 333.6 uW, of which avdd 190.3 uW, dvdd (the
+control) 90.6 uW, vrefp 13.8 uW, vrefn 20.6 uW and ibias 18.2 uW, averaged over three frames after
+the first result. vrefn sinks current, and the bench's post counts it as a 1.8 V supply delivering
+that current. Those netlists carry no junction areas and no wiring inside the cells, so the figure
+is low: with the control's cells as drawn the row fails at tt. It stands in signoff/pending until
+the converter is measured as one macro. The deck starts at power-up with reset held and runs on KLU;
+one run takes about 21 minutes. Before the two modes the same bench read 327.4 uW (avdd 188.9 uW,
+dvdd 85.6 uW). The long sine is outside CI, from one `make sine_long` on 2026-12-25 with the design
+before the two modes: a 64-point record cannot tell the converter from an ideal quantiser, whose
+SFDR reads anywhere from 54 to 58 dBc in it. In the 256-point record the largest spur at ss_hot
+(57.8 dBc) is no harmonic below the fifth.
 
 The transistor-level converter benches run the control in co-simulation, with about 0.2 ns from a
 clock edge to a DAC line. The routed control takes up to 3.18 ns at the slow corners, where its
@@ -156,7 +160,7 @@ the previous decision, the worse case.
 |---|---|---|---|---|---|---|
 | Input-referred noise, estimate from .noise | 0.160 mV | 0.176 mV | 0.114 mV | 0.128 mV | at most 0.6 mV (stretch 0.4 mV) | drawn leaves |
 | Kickback, peak on a top plate | 0.108 mV | 0.056 mV | 0.075 mV | 0.223 mV | at most 1 mV (stretch 0.3 mV) | drawn leaves |
-| Offset sigma at the converter input, 20 mismatch samples | 0.927 mV | | | | at most 1.4 mV | drawn leaves |
+| Offset sigma at the converter input, 20 mismatch samples | 0.927 mV (1.12 mV over 100 samples, below) | | | | at most 1.4 mV | drawn leaves |
 | Nominal offset at the converter input | 0.016 mV | 0.016 mV | 0.016 mV | 0.047 mV | at most 0.5 mV | drawn leaves |
 | Preamplifier and isolation stage time constant | 1.38 ns | 1.72 ns | 1.59 ns | 1.09 ns | at most 1.15 ns (missed, out of reach) | drawn leaves |
 | Residue after the largest DAC step at the decision, routed control delay | 0.001 LSB | 0.030 LSB | 0.022 LSB | 0.001 LSB | at most 1/16 LSB | drawn leaves |
@@ -169,6 +173,11 @@ own thermal noise at its mean gm over the integration window, from a schematic c
 The time constant misses the plan's 1.15 ns because the drawn wiring loads the preamplifier and
 isolation outputs, and attempts to close it raised the offset or the power (doc/design_notes.md).
 The decision settling that it was set for holds with the 16 ns low phase.
+
+The offset sigma over the row's 20 samples reads low. Over 100 samples it read 1.12 mV, from one
+`make offset100` at tt on 2026-12-25 with the comparator drawn and the other three leaves still
+schematics (doc/design_notes.md); a 20-sample sigma of this comparator moves by about 16% from one
+set of samples to the next. Budget the offset from the 100-sample figure.
 
 ![Comparator offset at tt](plots/offset_tt.png)
 
@@ -184,7 +193,7 @@ The decision settling that it was set for holds with the 16 ns low phase.
 | Latest DAC line after the falling edge of clk, slow corners, 5% derate | 3.18 ns | 3.2 ns, held by the constraints | routed control, `flow/run.sh` by hand |
 | Cells and transistors, synthesised | 803 cells, 9890 transistors | | `make control` |
 | Area, routed | 13155 um2 cells in a 173 x 173 um die, 46% utilisation | | routed control |
-| Power of the control at tt, three frames | 90.6 uW | 100 uW in the plan | control as cells, `power` bench |
+| Power of the control at tt, three frames | 90.6 uW on the kit's plain cell netlists, low (below) | 100 uW in the plan | control as the kit's plain cell netlists, `power` bench |
 
 The control goes through the kit's stock OpenROAD flow (sky130hd) by flow/run.sh, with the
 constraints of flow/constraints.sdc. Every DAC line must leave the control within 3.2 ns of the
@@ -202,12 +211,14 @@ saturated), and a change of boot at every cycle of a frame, which reaches the sa
 as the next frame starts tracking.
 
 The calibration bank draws no clock power between writes, because each register has its own clock,
-gated by its write, and the calibrated sum moves once a frame. The control draws 90.6 uW at tt in the
-`power` bench, against 85.6 uW before the two modes and the plan's 100 uW. The settling bench takes
-the routed delay to the latest DAC line at each corner: 3.2 ns at the slow corners, which the
-constraints hold (3.18 ns at ss_n40C_1v60 and 2.73 ns at ss_100C_1v60 as routed), 1.50 ns at tt and
-1.02 ns at the fast corner, from flow/sta.tcl on the control of one `flow/run.sh` run by hand on
-2026-12-25, whose setup and hold slacks equal those of the CI run.
+gated by its write, and the calibrated sum moves once a frame. On the kit's plain cell netlists the
+control draws 90.6 uW at tt in the `power` bench, against 85.6 uW before the two modes and the
+plan's 100 uW. The figure is low for the reason given under CONVERTER, and no bench of the project
+runs the control's cells as drawn yet. The settling bench takes the routed delay to the latest DAC
+line at each corner: 3.2 ns at the slow corners, which the constraints hold (3.18 ns at ss_n40C_1v60
+and 2.73 ns at ss_100C_1v60 as routed), 1.50 ns at tt and 1.02 ns at the fast corner, from
+flow/sta.tcl on the control of one `flow/run.sh` run by hand on 2026-12-25, whose setup and hold
+slacks equal those of the CI run.
 
 ## LAYOUT
 
@@ -265,9 +276,10 @@ The frame that follows reset is always a transmission-gate frame, and its hold p
 capacitor, so the first bootstrapped frame after power-up converts normally.
 
 Every device that can see more than 1.98 V between two of its terminals is a g5v0d10v5 device, with
-the n-wells of the thick PMOS on the boosted node, or the native 3.3 V NMOS. The mode logic and the
-PMOS of the transmission gate are 1.8 V devices. The ratings used below are each device family's
-nominal voltage plus 10% (1.98 V, 3.63 V and 5.5 V).
+the n-wells of the thick PMOS on the boosted node, or the native 3.3 V NMOS, except the 1.8 V
+devices: the mode logic, MBD, which clamps the capacitor's lower plate, and the PMOS of the
+transmission gate. At ff_cold the edges around them take those past 1.98 V (below). The ratings used
+below are each device family's nominal voltage plus 10% (1.98 V, 3.63 V and 5.5 V).
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -289,9 +301,12 @@ Boot mode's gain at tt is 0.99176 of the transmission gate's with the same Vr, s
 0.82% wider and the DC inputs at both ends read one code inward, within the 1 LSB row. The
 references are shared by both modes and were set from the transmission gate. The stress row misses
 at ff_cold, where the supply is already at the 1.98 V rating: the rising edge of trk_b kicks the mode
-logic's boot_b to 2.087 V, and trk and the clamp node to 2.03 and 2.05 V. The thick devices keep
-wide margins (the NMOS gate reaches 3.05 V against 3.63 V). The row stands in signoff/pending with
-three attempts in doc/design_notes.md.
+logic's boot_b to 2.087 V, and trk and the clamp node to 2.03 and 2.05 V, and the PMOS gate follows
+trk_b's undershoot to 2.001 V from its well. The thick devices keep wide margins (the NMOS gate
+reaches 3.05 V against 3.63 V). The row stands in signoff/pending with three attempts in
+doc/design_notes.md. With boot low, the default, the same kick passes 1.98 V at ff_cold as well: it
+was seen to take MIN_boot, MIP_boot, MNA_clamp, MPB_clamp, MBD and MTP_pgate past it during the eight
+DC inputs. No bench of the project records the stress in that mode.
 
 ![Sampling switch Ron in both modes at every corner](plots/switch_ron_modes.png)
 

@@ -333,7 +333,7 @@ other three corners, `track_order` 172 ps at ff_cold and 1378 ps at ss_hot, `sin
     (W=1.41 L=68.6 um): tau 1.23 ns.
 - Cost: any cut in the preamplifier current misses the 1.15 ns settling time constant at ss_hot, or
   gives back the offset margin of the wider pair. The current stays at 6 times the diode, 32 uW over
-  the line, and the converter total stays well inside 400 uW.
+  the line.
 
 ## Noise and headroom on the drawn comparator
 
