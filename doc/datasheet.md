@@ -86,13 +86,14 @@ at transistor level (803 cells, 9890 transistors): 333.6 uW, of which avdd 190.3
 control) 90.6 uW, vrefp 13.8 uW, vrefn 20.6 uW and ibias 18.2 uW, averaged over three frames after
 the first result. vrefn sinks current, and the bench's post counts it as a 1.8 V supply delivering
 that current. Those netlists carry no junction areas and no wiring inside the cells, so the figure
-is low: with the control's cells as drawn the row fails at tt. It stands in signoff/pending until
-the converter is measured as one macro. The deck starts at power-up with reset held and runs on KLU;
-one run takes about 21 minutes. Before the two modes the same bench read 327.4 uW (avdd 188.9 uW,
-dvdd 85.6 uW). The long sine is outside CI, from one `make sine_long` on 2026-12-25 with the design
-before the two modes: a 64-point record cannot tell the converter from an ideal quantiser, whose
-SFDR reads anywhere from 54 to 58 dBc in it. In the 256-point record the largest spur at ss_hot
-(57.8 dBc) is no harmonic below the fifth.
+is low: a run outside the project's benches, with each of the control's cells as its extracted
+netlist, fails the row at tt. It stands in signoff/pending until the converter is measured as one
+macro. The deck starts at power-up with reset held and runs on KLU; one run takes about 21 minutes.
+Before the two modes the same bench read 327.4 uW (avdd 188.9 uW, dvdd 85.6 uW). The long sine is
+outside CI, from one `make sine_long` on 2026-12-25 with the design before the two modes: a 64-point
+record cannot tell the converter from an ideal quantiser, whose SFDR reads anywhere from 54 to 58
+dBc in it. In the 256-point record the largest spur at ss_hot (57.8 dBc) is no harmonic below the
+fifth.
 
 The transistor-level converter benches run the control in co-simulation, with about 0.2 ns from a
 clock edge to a DAC line. The routed control takes up to 3.18 ns at the slow corners, where its
@@ -304,9 +305,10 @@ at ff_cold, where the supply is already at the 1.98 V rating: the rising edge of
 logic's boot_b to 2.087 V, and trk and the clamp node to 2.03 and 2.05 V, and the PMOS gate follows
 trk_b's undershoot to 2.001 V from its well. The thick devices keep wide margins (the NMOS gate
 reaches 3.05 V against 3.63 V). The row stands in signoff/pending with three attempts in
-doc/design_notes.md. With boot low, the default, the same kick passes 1.98 V at ff_cold as well: it
-was seen to take MIN_boot, MIP_boot, MNA_clamp, MPB_clamp, MBD and MTP_pgate past it during the eight
-DC inputs. No bench of the project records the stress in that mode.
+doc/design_notes.md. With boot low, the default, the same kick passes 1.98 V at ff_cold as well: a
+run of the eight DC inputs in that mode, outside the project's benches, took MIN_boot, MIP_boot,
+MNA_clamp, MPB_clamp, MBD and MTP_pgate past it. No bench of the project records the stress in that
+mode.
 
 ![Sampling switch Ron in both modes at every corner](plots/switch_ron_modes.png)
 
